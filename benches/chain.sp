@@ -1,0 +1,48 @@
+receive chain, conversion gain at one code
+.include ../circuits/frontend.spice
+
+.param code=8
+.param rf_emf=4.472m
+.param lo_emf=0.3
+
+xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 vdd 0 frontend
+vsupply vdd 0 {vdd}
+
+* -40 dBm available at 2.40 GHz, 50 ohms a pin
+vrf_p rf_src_p 0 dc 0 sin(0 {rf_emf} 2.40g 0 0 0)
+vrf_n rf_src_n 0 dc 0 sin(0 {rf_emf} 2.40g 0 0 180)
+rrf_p rf_src_p rf_p 50
+rrf_n rf_src_n rf_n 50
+
+* lo at 2.41 GHz, 300 mV a pin through 50 ohms
+vlo_p lo_src_p 0 dc 0 sin(0 {lo_emf} 2.41g 0 0 0)
+vlo_n lo_src_n 0 dc 0 sin(0 {lo_emf} 2.41g 0 0 180)
+rlo_p lo_src_p lo_p 50
+rlo_n lo_src_n lo_n 50
+
+* code pins from the trim register through 1 kohm
+vcode0 code_src0 0 {vdd*(code - 2*floor(code/2))}
+vcode1 code_src1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode2 code_src2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vcode3 code_src3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+rcode0 code_src0 code0 1k
+rcode1 code_src1 code1 1k
+rcode2 code_src2 code2 1k
+rcode3 code_src3 code3 1k
+
+* if loads
+cload_p if_p 0 2p
+rload_p if_p 0 10k
+cload_n if_n 0 2p
+rload_n if_n 0 10k
+
+.control
+save rf_p rf_n if_p if_n
+tran 4p 150n 0 4p
+let rf = v(rf_p) - v(rf_n)
+let if = v(if_p) - v(if_n)
+set wr_singlescale
+set wr_vecnames
+wrdata chain.txt rf if
+.endc
+.end

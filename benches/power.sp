@@ -1,0 +1,43 @@
+supply power while receiving
+.include ../circuits/frontend.spice
+
+.param code=8
+.param rf_emf=4.472m
+.param lo_emf=0.3
+
+xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 vdd 0 frontend
+vsupply vdd 0 {vdd}
+
+vrf_p rf_src_p 0 dc 0 sin(0 {rf_emf} 2.40g 0 0 0)
+vrf_n rf_src_n 0 dc 0 sin(0 {rf_emf} 2.40g 0 0 180)
+rrf_p rf_src_p rf_p 50
+rrf_n rf_src_n rf_n 50
+
+vlo_p lo_src_p 0 dc 0 sin(0 {lo_emf} 2.41g 0 0 0)
+vlo_n lo_src_n 0 dc 0 sin(0 {lo_emf} 2.41g 0 0 180)
+rlo_p lo_src_p lo_p 50
+rlo_n lo_src_n lo_n 50
+
+* code pins held at mid code; their drivers' current is the register's, not the macro's
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 {vdd}
+
+cload_p if_p 0 2p
+rload_p if_p 0 10k
+cload_n if_n 0 2p
+rload_n if_n 0 10k
+
+.control
+save vdd vsupply#branch
+tran 4p 30n 0 4p
+
+* 48 lo periods
+meas tran supply_current avg vsupply#branch from=10n to=29.917n
+meas tran supply_voltage avg v(vdd) from=10n to=29.917n
+let power_mw = -supply_current * supply_voltage * 1e3
+let current_ma = -supply_current * 1e3
+print power_mw current_ma
+.endc
+.end

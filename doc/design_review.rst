@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst
+corners with real loads and recomputing its budgets. Each finding below failed a case in the plan, and the plan
+was changed for it. The last column names the testbench or run that now covers the finding; where that run is
+not built yet, the finding is on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Gain is referred to the pin voltage, so gm cancels except through its share s of the input resistance
+       (about 0.8). The trim moves the gain by only -0.5 to +0.3 dB, and with a tank Q of 5 both process extremes
+       land 1.2 to 1.6 dB below typical, so the trimmed spread came out 2.4 to 2.7 dB against 2 dB.
+     - serious
+     - Gain, trim and spread budgeted pin-referred. The tank is held passively (loaded Q near 4 with a named
+       shunt resistor, MIM no more than 40% of its capacitance, centred at typical). The trim is a fine correction.
+     - ``lna_gain`` at codes 0, 8 and 15 at the three corners (design notes), ``trim`` at every corner and
+       sample, the two spread goals
+   * - 2
+     - Constant-gm bias scales every IR drop as 1/(mu R), so the worst headroom is fast, 85 C and 1.62 V. A 0.5 V
+       mixer load drop there becomes 0.86 to 1.04 V, the switches enter triode and the follower's sink falls
+       under 0.2 V.
+     - serious
+     - Transconductors in moderate inversion, mixer load drop 0.45 V or less at that crossing, switch gates
+       biased from a transconductor and switch replica.
+     - ``saturation_fast_hot`` (project row, ``startup`` at ff_hot and 1.62 V) beside the locked
+       ``saturation`` row
+   * - 3
+     - Each part was trimmed and evaluated only at its own corner's supply and temperature, so drift over supply
+       and temperature never entered the spread.
+     - serious
+     - The trim testbench evaluates the picked code and the mid code at 1.62 and 1.98 V by -40 and 85 C in one
+       ngspice process.
+     - ``trim``: four ``gain_db`` and four ``untrimmed_gain_db`` values a run
+   * - 4
+     - The procedure refused only a missing or non-finite reading. Zero, negative, millivolts read as volts
+       and a dead half of the chain each picked code 0 or 15 and shipped a failing part.
+     - serious
+     - Non-positive readings and any reading whose implied error lies more than 1 dB beyond the codes' reach
+       are refused.
+     - ``tests/test_trim.py`` with ``tests/cases/trim_readings.json``
+   * - 5
+     - The noise budget left out the tank (F - 1 near 1 at Rp of 400 ohms), and the LNA gain was 5 dB low, so
+       the chain IIP3 cascaded to -22.7 dBm against -20 dBm.
+     - serious
+     - Rp near 900 ohms, LNA +21 dB, degenerated mixer transconductor, chain 17 dB.
+     - ``noise`` at three corners; the model's IIP3 (not built yet)
+   * - 6
+     - The pad capacitance was taken as part of Ct, but it is a shunt ahead of the DC block. Sized that way,
+       S11 reaches -7.8 dB at fast and code 15.
+     - minor
+     - The match is sized over the whole network from pin to gate.
+     - ``s11`` at every code and corner
+   * - 7
+     - One mismatch draw across the trim's read and evaluations was to be shown by printing a device
+       threshold, but an extracted netlist renumbers devices.
+     - minor
+     - One ngspice process through its shared library keeps one draw by construction.
+     - ``trim``
+   * - 8
+     - The start-up ratio can't see a start-up circuit that never turns off, since its extra current raises
+       the ratio.
+     - minor
+     - The start-up's own current after the ramp is a project row, under 1 uA.
+     - ``startup_current`` (project row) and the planted fault ``tests/faults/no_startup.patch``
+   * - 9
+     - A 10 us ramp with the LO running costs minutes a sample, and one fast ramp misses a slow-ramp failure.
+     - minor
+     - Ramps of 10 us and 1 ms with the LO off, then 30 ns with the LO on, margins from named nets.
+     - ``startup``, ten samples at ss_cold
+   * - 10
+     - 300 ns chain transients put the trim testbench alone near 33 CPU minutes before mismatch and
+       extraction.
+     - minor
+     - 150 ns transients with the Fourier window over the last 100 ns.
+     - CI run time, printed by ``.ci/run``
+   * - 11
+     - The tank could not reach its loaded Q without a resistor that the plan did not name.
+     - minor
+     - A res_high_po shunt across each tank, in ``lna``.
+     - ``chain``, ``noise``
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification, and each was then run as the shortest
+simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The gain-spread budget leaves out the tank's shunt resistor, which constant-gm bias does not cancel:
+       at +/-15% it moves Rp by +0.6/-0.7 dB while gm tracking returns about 0.25 dB through s.
+     - serious
+     - See the design notes for the measured split. Still open.
+     - ``lna_gain`` at the three corners; the spread goals
+   * - 13
+     - The trim reading is taken against a fixed -40 dBm source, so it is source-referred, while the gain is
+       pin-referred. A resistor-only corner can move the two in opposite directions and the procedure then
+       moves the code the wrong way.
+     - serious
+     - The goal ``trim_spread_gain_db`` requires the trimmed spread to be no larger than the untrimmed one.
+       The reading-to-code map from the model's corners is not built yet.
+     - ``trim``, goal ``trim_spread_gain_db``
+   * - 14
+     - Removing the wire loads of a drawn cell would also remove wires that are never drawn (core to spirals,
+       coupling capacitors and mixer), and the tank would sit about 5% low on silicon.
+     - serious
+     - Parents keep two sets of wire loads: ``cw_in_*`` for wiring inside a leaf cell that will be drawn, and
+       ``cw_route_*`` for wiring between cells and passives. Only the first goes when a cell is drawn.
+     - ``circuits/lna.spice``, ``circuits/mixer.spice``, ``circuits/frontend.spice``

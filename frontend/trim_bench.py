@@ -1,0 +1,83 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import trim
+from .conversion import conversion_gain
+from .measure import MeasureError
+from .ngspice_shared import NgSpice, SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+CHAIN_DECK = ROOT / "benches" / "chain.sp"
+
+READ_AT = (1.8, 27)
+EVALUATE_AT = [(1.62, -40), (1.62, 85), (1.98, -40), (1.98, 85)]
+
+
+def chain_circuit():
+    """The chain bench's circuit, without its title and analyses, with its includes made absolute."""
+    text = CHAIN_DECK.read_text()
+    body = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", text).split("\n")[1:]
+    lines = []
+    for line in body:
+        include = re.match(r"""(?i)\.include\s+['"]?([^'"\s]+)""", line)
+        if include:
+            line = f'.include "{(CHAIN_DECK.parent / include[1]).resolve()}"'
+        if line.strip().lower() != ".end":
+            lines.append(line)
+    return "\n".join(lines)
+
+
+class Chain:
+
+    def __init__(self, folder, log):
+        self.folder = folder
+        self.runs = 0
+        deck = folder / "trim.sp"
+        deck.write_text("\n".join([
+            "receive chain for trim",
+            f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+            f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+            chain_circuit(),
+            ".save rf_p rf_n if_p if_n",
+            ".end", ""]))
+        self.spice = NgSpice(log)
+        for setting in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set wr_singlescale", "set wr_vecnames"):
+            self.spice.command(setting)
+        self.spice.command(f"source {deck}")
+
+    def gain(self, code, vdd, temp):
+        """Conversion gain from the pins, and the IF amplitude, at one code, supply and temperature."""
+        self.runs += 1
+        waveform = self.folder / f"trim_{self.runs}.txt"
+        for command in (f"alterparam code={code}", f"alterparam vdd={vdd}", "reset", f"option temp={temp}",
+                        "tran 4p 150n 0 4p", "let rf = v(rf_p) - v(rf_n)", "let if = v(if_p) - v(if_n)",
+                        f"wrdata {waveform} rf if", "destroy all"):
+            self.spice.command(command)
+        gain, _, if_amplitude = conversion_gain(waveform)
+        waveform.unlink()
+        return gain, if_amplitude
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    with open(folder / "trim_ngspice.log", "w") as log:
+        try:
+            chain = Chain(folder, log)
+            _, reading = chain.gain(trim.MID_CODE, *READ_AT)
+            print(f"read_if_mv = {reading * 1e3:.5f}")
+            code = trim.pick_code(reading)
+            print(f"code = {code}")
+            for vdd, temp in EVALUATE_AT:
+                untrimmed, _ = chain.gain(trim.MID_CODE, vdd, temp)
+                trimmed = untrimmed if code == trim.MID_CODE else chain.gain(code, vdd, temp)[0]
+                print(f"* at {vdd} V, {temp} C")
+                print(f"gain_db = {trimmed:.4f}")
+                print(f"untrimmed_gain_db = {untrimmed:.4f}")
+        except (SimulationError, MeasureError, trim.TrimError, KeyError) as error:
+            sys.exit(f"trim bench failed: {error}")
+
+
+if __name__ == "__main__":
+    main()

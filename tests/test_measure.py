@@ -1,0 +1,97 @@
+import math
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from frontend.conversion import conversion_gain
+from frontend.measure import MeasureError, read_wrdata, tone_amplitude
+
+CASES = Path(__file__).parent / "cases"
+
+
+def uneven_time(stop, mean_step, seed=1):
+    steps = np.random.default_rng(seed).uniform(0.3, 1.7, int(1.1 * stop / mean_step)) * mean_step
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop], stop)
+
+
+class ToneAmplitude(unittest.TestCase):
+
+    def test_known_tones_on_uneven_steps(self):
+        time = uneven_time(150e-9, 4e-12)
+        wave = 0.3 * np.sin(2 * math.pi * 10e6 * time + 0.4) + 4.47e-3 * np.cos(2 * math.pi * 2.40e9 * time) \
+            + 0.05 * np.sin(2 * math.pi * 2.41e9 * time) + 0.2
+        self.assertAlmostEqual(tone_amplitude(time, wave, 10e6, 50e-9, 150e-9), 0.3, delta=0.3e-3)
+        self.assertAlmostEqual(tone_amplitude(time, wave, 2.40e9, 50e-9, 150e-9), 4.47e-3, delta=0.02e-3)
+
+    def test_sign_and_phase_do_not_matter(self):
+        time = uneven_time(150e-9, 4e-12, seed=2)
+        wave = np.sin(2 * math.pi * 10e6 * time)
+        self.assertAlmostEqual(tone_amplitude(time, -wave, 10e6, 50e-9, 150e-9), tone_amplitude(time, wave, 10e6, 50e-9, 150e-9))
+
+    def test_window_outside_the_run_fails(self):
+        time = uneven_time(100e-9, 4e-12)
+        with self.assertRaises(MeasureError):
+            tone_amplitude(time, np.sin(time), 10e6, 50e-9, 150e-9)
+
+    def test_coarse_steps_fail(self):
+        time = np.linspace(0, 150e-9, 1000)
+        with self.assertRaises(MeasureError):
+            tone_amplitude(time, np.sin(2 * math.pi * 2.4e9 * time), 2.4e9, 50e-9, 150e-9)
+
+    def test_not_finite_fails(self):
+        time = uneven_time(150e-9, 4e-12)
+        wave = np.sin(2 * math.pi * 10e6 * time)
+        wave[500] = np.nan
+        with self.assertRaises(MeasureError):
+            tone_amplitude(time, wave, 10e6, 50e-9, 150e-9)
+
+
+class ConversionGain(unittest.TestCase):
+
+    def write(self, folder, gain):
+        time = uneven_time(150e-9, 4e-12, seed=3)
+        rf = 4.47e-3 * np.sin(2 * math.pi * 2.40e9 * time)
+        intermediate = 4.47e-3 * gain * np.sin(2 * math.pi * 10e6 * time + 1.0) + 0.02 * np.sin(2 * math.pi * 2.41e9 * time)
+        path = folder / "chain.txt"
+        rows = "\n".join(f" {t:.10e} {a:.10e} {b:.10e}" for t, a, b in zip(time, rf, intermediate))
+        path.write_text(" time v(rf) v(if)\n" + rows + "\n")
+        return path
+
+    def test_gain_of_seven(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as folder:
+            gain, rf, intermediate = conversion_gain(self.write(Path(folder), 7.0))
+        self.assertAlmostEqual(gain, 20 * math.log10(7.0), delta=0.02)
+        self.assertAlmostEqual(rf, 4.47e-3, delta=0.02e-3)
+
+    def test_loss_is_negative(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as folder:
+            gain, _, _ = conversion_gain(self.write(Path(folder), 0.5))
+        self.assertAlmostEqual(gain, -6.02, delta=0.02)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(MeasureError):
+            conversion_gain(CASES / "no_such_file.txt")
+
+    def test_garbled_file_fails(self):
+        with self.assertRaises(MeasureError):
+            conversion_gain(CASES / "wrdata_garbled.txt")
+
+    def test_wrong_columns_fail(self):
+        with self.assertRaises(MeasureError):
+            conversion_gain(CASES / "wrdata_one_column.txt")
+
+
+class ReadWrdata(unittest.TestCase):
+
+    def test_complex_columns(self):
+        columns = read_wrdata(CASES / "wrdata_complex.txt")
+        self.assertEqual(list(columns), ["frequency", "s_1_1", "s_2_1"])
+        self.assertEqual(columns["s_2_1"][1], 0.25 - 0.5j)
+
+
+if __name__ == "__main__":
+    unittest.main()
