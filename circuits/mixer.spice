@@ -19,7 +19,7 @@ xdegen s_p s_n vss sky130_fd_pr__res_high_po w=2.85 l=7.1 $ about 950 ohm, gm rd
 * loads and their bypass
 xload_p vdd out_p vss sky130_fd_pr__res_high_po w=2.85 l=8.6 $ about 1.12 kohm, 0.3 V drop at typical
 xload_n vdd out_n vss sky130_fd_pr__res_high_po w=2.85 l=8.6
-xbypass_p vdd out_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, pole near 160 MHz
+xbypass_p vdd out_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, pole near 150 MHz
 xbypass_n vdd out_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * sink bias
@@ -27,19 +27,19 @@ xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 p
 xdecouple_bias ibias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
 
 * current for the two replica stacks, 10 uA each
-xpull mirror ibias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ half unit
-xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ vdsat near 0.1 V, keeps xsource_lo saturated at 1.62 V
-xsource_gate gate_bias mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as xmirror
-xsource_lo lo_bias mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as xmirror
+xpull mirror ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ one unit, 20 uA
+xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=4 ad=18.6 as=18.6 pd=128.6 ps=128.6 $ 2:1:1 with the sources, l=1 for matching
+xsource_gate gate_bias mirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ same as xmirror
+xsource_lo lo_bias mirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ same as xmirror
 
 * transconductor replica sets the gate bias
 xreplica_gm gate_bias gate_bias replica_source vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.25 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ density of xgm at 10 uA
-xlevel_sink replica_source vss vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kohm, sink vds near 0.35 V, an i r that tracks the loads
+xlevel_sink replica_source vss vss sky130_fd_pr__res_high_po w=0.35 l=37 $ 37 kohm, sink vds near 0.35 V, an i r that tracks the loads
 xdecouple_gate gate_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
 
 * switch replica sets the lo common mode
 xreplica_switch lo_bias lo_bias replica_tail vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ density of a switch at the lo crossing
-xlevel_tail replica_tail vss vss sky130_fd_pr__res_high_po w=0.35 l=62 $ 62 kohm, tail 0.2 V above the sinks at the crossing
+xlevel_tail replica_tail vss vss sky130_fd_pr__res_high_po w=0.35 l=57 $ 57 kohm, tail 0.2 V above the sinks at the crossing
 xdecouple_lo lo_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
 
 xcore g_p g_n s_p s_n lo_gate_p lo_gate_n out_p out_n ibias vss mixer_core
