@@ -1,60 +1,45 @@
-lna gain, match and noise from the pins to the tanks
-.include ../circuits/lna.spice
+lna pin-to-tank gain at one code, mixer as load
+.include ../circuits/frontend.spice
 
 .param code=8
-.param ibias_nominal=54u
 
+xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 vdd 0 frontend
 vsupply vdd 0 {vdd}
-ibias 0 ibias {ibias_nominal*(19+code)/27}
 
-* 100 ohm differential source, noiseless so that .noise gives the noise figure directly
-vemf emf_p emf_n dc 0 ac 1
-rsource_p emf_p rf_p 50 noisy=0
-rsource_n emf_n rf_n 50 noisy=0
-rfloat emf_n 0 1g noisy=0
+vrf_p rf_src_p 0 dc 0 ac 0.5
+vrf_n rf_src_n 0 dc 0 ac 0.5 180
+rrf_p rf_src_p rf_p 50
+rrf_n rf_src_n rf_n 50
 
-xdut rf_p rf_n out_p out_n ibias vdd 0 lna
+rlo_p lo_p 0 50
+rlo_n lo_n 0 50
 
-* mixer input stand-in
-cload_p out_p 0 60f
-cload_n out_n 0 60f
-rload_p out_p vdd 20k
-rload_n out_n vdd 20k
+vcode0 code_src0 0 {vdd*(code - 2*floor(code/2))}
+vcode1 code_src1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode2 code_src2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vcode3 code_src3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+rcode0 code_src0 code0 1k
+rcode1 code_src1 code1 1k
+rcode2 code_src2 code2 1k
+rcode3 code_src3 code3 1k
 
-* test current into the tanks, off except for the tank run
-iprobe_p 0 out_p dc 0 ac 0
-iprobe_n 0 out_n dc 0 ac 0
+cload_p if_p 0 2p
+rload_p if_p 0 10k
+cload_n if_n 0 2p
+rload_n if_n 0 10k
 
 .control
+save all @m.xdut.xlna.xcore.xin_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlna.xcore.xin_n.msky130_fd_pr__nfet_01v8[id]
 op
-let lna_current_ma = -i(vsupply) * 1e3
+let lna_current_ma = (@m.xdut.xlna.xcore.xin_p.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xlna.xcore.xin_n.msky130_fd_pr__nfet_01v8[id]) * 1e3
 print lna_current_ma
 
-* gain and match
 ac lin 161 2.0g 2.8g
 let vpin = v(rf_p) - v(rf_n)
-let gain = db((v(out_p) - v(out_n)) / vpin)
-let s11 = db(2 * vpin - 1)
+let gain = db((v(xdut.lna_p) - v(xdut.lna_n)) / vpin)
 meas ac gain_db find gain at=2.40g
-meas ac s11_db max s11 from=2.40g to=2.48g
-
-* tank centre with its load, driven from the drains
-alter vemf ac = 0
-alter iprobe_p ac = 0.5
-alter iprobe_n ac = -0.5
-ac lin 401 2.0g 2.8g
-let ztank = mag(v(out_p) - v(out_n))
-let at_peak = real(frequency) * (ztank ge vecmax(ztank))
-let tank_peak_ghz = vecmax(at_peak) / 1e9
-print tank_peak_ghz
-
-* noise figure
-alter vemf ac = 1
-alter iprobe_p ac = 0
-alter iprobe_n ac = 0
-noise v(out_p, out_n) vemf lin 1 2.44g 2.44g
-let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 100))
-print nf_db
+let at_peak = real(frequency) * (gain ge vecmax(gain))
+let gain_peak_ghz = vecmax(at_peak) / 1e9
+print gain_peak_ghz
 .endc
-
 .end

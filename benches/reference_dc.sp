@@ -1,6 +1,4 @@
 reference and trim mirror: bias currents and start-up
-.include ../circuits/reference.spice
-.include ../circuits/trim_mirror.spice
 
 .param code=8
 .param bit0={code - 2*floor(code/2)}

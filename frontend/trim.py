@@ -17,16 +17,17 @@ class TrimError(ValueError):
 
 
 def load_table(path=TABLE):
-    """Typical gain against code, and the gain that the trim aims at."""
+    """The gain that the trim aims at, the typical pin voltage against a matched pin's, and typical gain against code."""
     try:
         table = json.loads(Path(path).read_text())
         target = float(table["target_gain_db"])
+        pin_error = float(table["pin_error_db"])
         gains = [float(table["gain_db"][str(code)]) for code in CODES]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise TrimError(f"trim table {path}: {error}") from None
-    if not all(map(math.isfinite, [target, *gains])):
+    if not all(map(math.isfinite, [target, pin_error, *gains])):
         raise TrimError(f"trim table {path} holds a value that is not finite")
-    return target, gains
+    return target, pin_error, gains
 
 
 def reading_gain_db(reading):
@@ -41,10 +42,14 @@ def reading_gain_db(reading):
 
 
 def pick_code(reading, table=None):
-    """The code whose predicted gain lies nearest the target, from one reading taken at the mid code."""
-    target, gains = table or load_table()
+    """The code whose predicted gain lies nearest the target, from one reading taken at the mid code.
+
+    The reading is taken against a fixed source, so the gain it implies is off the pin-referred gain by
+    20 log|1 + S11|; the typical part's share of that error is taken out.
+    """
+    target, pin_error, gains = table or load_table()
     shifts = [gain - gains[MID_CODE] for gain in gains]
-    wanted = target - reading_gain_db(reading)
+    wanted = target - (reading_gain_db(reading) - pin_error)
     low, high = min(shifts), max(shifts)
     if not low - REACH_MARGIN_DB <= wanted <= high + REACH_MARGIN_DB:
         raise TrimError(f"the reading asks for {wanted:+.2f} dB, beyond the codes' reach of {low:+.2f} to {high:+.2f} dB")
