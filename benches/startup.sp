@@ -77,6 +77,8 @@ save @m.xdut.xlna.xcore.xin_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xcore.x
 save @m.xdut.xlna.xcore.xin_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xcore.xin_n.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xlna.xcore.xcas_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xcore.xcas_p.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xlna.xcore.xcas_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xcore.xcas_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xlna.xcore.xreplica_in.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xcore.xreplica_in.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xlna.xcore.xreplica_cascode.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xcore.xreplica_cascode.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xmixer.xcore.xgm_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer.xcore.xgm_p.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xmixer.xcore.xgm_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer.xcore.xgm_n.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xmixer.xcore.xsink_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer.xcore.xsink_p.msky130_fd_pr__nfet_01v8[vdsat]
@@ -91,6 +93,8 @@ let margin_xin_p = 1e3 * vecmin((@m.xdut.xlna.xcore.xin_p.msky130_fd_pr__nfet_01
 let margin_xin_n = 1e3 * vecmin((@m.xdut.xlna.xcore.xin_n.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlna.xcore.xin_n.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
 let margin_xcas_p = 1e3 * vecmin((@m.xdut.xlna.xcore.xcas_p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlna.xcore.xcas_p.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
 let margin_xcas_n = 1e3 * vecmin((@m.xdut.xlna.xcore.xcas_n.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlna.xcore.xcas_n.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
+let margin_xreplica_in = 1e3 * vecmin((@m.xdut.xlna.xcore.xreplica_in.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlna.xcore.xreplica_in.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
+let margin_xreplica_cascode = 1e3 * vecmin((@m.xdut.xlna.xcore.xreplica_cascode.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlna.xcore.xreplica_cascode.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
 let margin_xgm_p = 1e3 * vecmin((@m.xdut.xmixer.xcore.xgm_p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer.xcore.xgm_p.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
 let margin_xgm_n = 1e3 * vecmin((@m.xdut.xmixer.xcore.xgm_n.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer.xcore.xgm_n.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
 let margin_xsink_p = 1e3 * vecmin((@m.xdut.xmixer.xcore.xsink_p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer.xcore.xsink_p.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
@@ -99,9 +103,9 @@ let margin_xsw_pp = 1e3 * vecmin((@m.xdut.xmixer.xcore.xsw_pp.msky130_fd_pr__nfe
 let margin_xsw_pn = 1e3 * vecmin((@m.xdut.xmixer.xcore.xsw_pn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmixer.xcore.xsw_pn.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * late + 10 * (1 - late))
 let margin_xsw_np = 1e3 * vecmin((@m.xdut.xmixer.xcore.xsw_np.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmixer.xcore.xsw_np.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * late + 10 * (1 - late))
 let margin_xsw_nn = 1e3 * vecmin((@m.xdut.xmixer.xcore.xsw_nn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmixer.xcore.xsw_nn.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * late + 10 * (1 - late))
-print margin_xin_p margin_xin_n margin_xcas_p margin_xcas_n margin_xgm_p margin_xgm_n margin_xsink_p margin_xsink_n margin_xsw_pp margin_xsw_pn margin_xsw_np margin_xsw_nn
+print margin_xin_p margin_xin_n margin_xcas_p margin_xcas_n margin_xreplica_in margin_xreplica_cascode margin_xgm_p margin_xgm_n margin_xsink_p margin_xsink_n margin_xsw_pp margin_xsw_pn margin_xsw_np margin_xsw_nn
 let sat_margin_mv = 1e6
-foreach margin margin_xin_p margin_xin_n margin_xcas_p margin_xcas_n margin_xgm_p margin_xgm_n margin_xsink_p margin_xsink_n margin_xsw_pp margin_xsw_pn margin_xsw_np margin_xsw_nn
+foreach margin margin_xin_p margin_xin_n margin_xcas_p margin_xcas_n margin_xreplica_in margin_xreplica_cascode margin_xgm_p margin_xgm_n margin_xsink_p margin_xsink_n margin_xsw_pp margin_xsw_pn margin_xsw_np margin_xsw_nn
   if $margin < sat_margin_mv
     let sat_margin_mv = $margin
   end

@@ -1,0 +1,94 @@
+Design notes
+============
+
+Each entry is a design failure met while building the chain, with its cause and the fix. Figures come from
+the schematic (no block is drawn yet) and name the testbench and corner that gave them.
+
+Deviations from the block table
+-------------------------------
+
+``mixer_core`` has a ``bias`` port between ``out_n`` and ``vss``. The two current sinks of the transconductor
+need a gate bias, and the block table gives the core no net for it.
+
+@LNA_CORE_PORTS@
+
+LNA
+---
+
+Noise figure of 5.5 dB with L = 0.25 input devices
+   Matched to 50 ohms, the L = 0.25 devices showed a channel noise factor near 1.9 in ``.noise``, against 1.2 at
+   L = 0.15. The input devices are L = 0.15, and the match is left slightly capacitive (about 55 - j17 ohms at
+   2.44 GHz), which brings the noise figure from 5.5 to 4.6 dB at the cost of some S11 margin.
+
+Re(Zin) held near 35 ohms with Ls = 3.5 nH
+   With the 200 fF pad ahead of the DC block and Lg under 3 nH, the gate branch has to present about 60 ohms,
+   which needs gm near 13 mS at Ls = 3.5 nH. Ls is 4.7 nH, with Cex re-sized to 0.50 pF.
+
+Tank MIM at 60% of the tank capacitance
+   A 15 nH tank at 2.41 GHz needs 291 fF, and the load, wiring and cascode give about 115 fF. MOS capacitors in
+   ``lna_core`` carry the rest, so the MIM share stays under 40%.
+
+@LNA_SECOND_PASS@
+
+Mixer and IF buffer
+-------------------
+
+Conversion gain 2 dB short in the first cut
+   A 200 fF coupling capacitor lost 1.7 dB against the transconductor gate, and commutation with body effect
+   cost 1.5 dB beyond (2/pi) Gm RL. Cc is 650 fF and RL 1.12 kohm.
+
+Mixer gain fell 1.2 dB at ff_hot with L = 0.15 transconductors
+   At that length gm did not follow the constant-gm reference, because output conductance and gm/Id collapse.
+   The transconductors are W = 64, L = 0.25, and the switches are LVT.
+
+PMOS feeding the LO replica had 30 to 56 mV of margin at ff_hot, 1.62 V
+   With regular-threshold switches the LO bias reached 1.44 V. LVT switches and replica lower it by 0.12 V,
+   and the PMOS at L = 1 keeps 174 mV.
+
+Replica stack current moved 15% over mismatch samples
+   A half-unit pull device and short PMOS moved the sink and tail levels by 50 mV. A full-unit pull device and
+   L = 1 PMOS bring it to about 8%.
+
+IF buffer drew 0.51 mA
+   The 10 kohm loads to ground take 80 uA a side on top of the sinks. The sinks were cut from 160 to 100 uA.
+
+Reference and trim mirror
+-------------------------
+
+Start-up pull-up in a model bin with negative Pclm
+   A pfet of W = 0.42, L = 20 falls in a bin whose Pclm is negative, which ngspice's model check would refuse.
+   The pull-up is three L = 6 devices in series, which also brings its current at ff_hot, 1.98 V from 0.64 to
+   0.23 uA.
+
+Trim output sigma of 5.8%
+   The first sizing (nfet L = 1, pfet L = 2) was too small for matching. The core is nfet W = 20, L = 2 with pfet
+   W = 32, L = 4, and the output sigma is 2.6% (``reference_dc``, 10 samples at tt).
+
+Trim procedure
+--------------
+
+Code 0 picked for a typical part
+   The production reading is taken against a fixed -40 dBm source, so it implies a gain that is off the
+   pin-referred gain by 20 log|1 + S11|. At typical the pins sit 0.74 dB above a matched pin's voltage (chain,
+   tt), and the first procedure read that as 0.74 dB of excess gain. The table now carries the typical pin error,
+   and the procedure takes it out before comparing with the target.
+
+Testbenches
+-----------
+
+Start-up window run at 0 V
+   ngspice keeps an ``alter`` of a source's dc value through ``reset``, so the LO window after the ramps ran with
+   the supply at zero. The supply level is a parameter (``held``) that ``alterparam`` sets before each run.
+
+Scratch runs disagreed with ``signoff sim`` by 3 to 13%
+   signoff's start-up file sets ``ngbehavior=hsa``. Every plain ngspice run of a block must set it too.
+
+Measurements
+------------
+
+Resistor noise
+   One ``.noise`` run of a res_high_po (W = 0.35, L = 20, about 21 kohm) against an ideal resistor of the same
+   value gives a ratio of 1.000 at tt, ss_cold and ff_hot (``resistor_noise``), so the kit's poly resistor makes
+   4kTR of noise in ngspice and the noise figures count its noise.
+
+@LNA_GAIN_TABLE@

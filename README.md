@@ -1,0 +1,87 @@
+# 2.4 GHz receive front end
+
+A SKY130 hard macro that takes a 2.40 to 2.48 GHz signal at two differential 50 ohm RF pins and delivers a
+10 MHz IF at two source-follower outputs, with a 2.41 GHz LO from outside. It runs from one supply of 1.62 to
+1.98 V over -40 to 85 C and is built from nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1.
+The input match works at low current: a MIM capacitor across each input device's Cgs lets Ls, Lg and
+Cgs + Cex resonate at 2.44 GHz and present 50 ohms with a small device at about 0.5 mA a half.
+
+```
+ rf_p ─Lg─┬─Cdc─┐  ┌─────┐ Cc ┌───────┐    ┌───────────┐
+         pad    ├──┤ lna ├─||─┤ mixer ├────┤ if_buffer ├── if_p, if_n  (2 pF || 10 kohm each)
+ rf_n ─Lg─┴─Cdc─┘  └──┬──┘    └─┬───┬─┘    └─────┬─────┘
+                      │ ibias   │   └─ lo_p, lo_n (2.41 GHz, AC coupled)
+             ┌────────┴──┐      │                │
+   code[3:0]─┤trim_mirror│      │                │
+             └────────┬──┘      │                │
+             ┌────────┴─────────┴────────────────┴──┐
+             │ reference: beta multiplier, start-up  │
+             └───────────────────────────────────────┘
+```
+
+The LNA is a differential inductively degenerated cascode with spiral tank loads. It is AC coupled, with no
+interstage match, into a double-balanced Gilbert mixer with res_high_po loads, and the IF leaves through an LVT
+source follower on each side. A beta-multiplier constant-gm reference biases every block, and the LNA bias
+passes through a 4-bit binary-weighted mirror whose code sits on pins. Production test reads one IF amplitude
+at 27 C, 1.8 V and mid code, and `frontend/trim.py` picks the code.
+
+## Results
+
+@RESULTS@
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| rf_p, rf_n | input | RF pins, 50 ohms each to ground (100 ohms differential), through the bond wire and pad |
+| lo_p, lo_n | input | LO, 2.41 GHz, 300 mV peak a pin in antiphase from 50 ohms, AC coupled inside |
+| if_p, if_n | output | IF, into 2 pF in parallel with 10 kohm a side |
+| code0 to code3 | input | trim code, static CMOS levels; code 8 (1000) is mid code |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+The LNA current is (19 + code)/27 of its nominal value, 0.70 at code 0 and 1.26 at code 15.
+
+## Trim
+
+The production reading is the differential IF amplitude in volts (peak) with a -40 dBm tone at 2.40 GHz from a
+100 ohm differential source, at 27 C, 1.8 V and code 8. `frontend.trim.pick_code(reading)` returns the code. It
+takes out the typical pin error (the pins of a typical part are not exactly matched, so a source-referred
+reading differs from the pin-referred gain by 20 log|1 + S11|) and picks the code whose predicted gain lies
+nearest the typical gain. It refuses a missing, non-finite, zero or negative reading, and one whose implied
+error lies more than 1 dB beyond the codes' reach. Its table, `frontend/trim_table.json`, is written by
+`make trim-table` from typical runs of the `lna_gain` and `chain` testbenches.
+
+## Set-up and test
+
+The project needs ngspice with its shared library, the SKY130 PDK under `$PDK_ROOT`, Python 3 with NumPy,
+GNU make, patch, and `signoff`, the sign-off command installed on the design machine. Only a `signoff run`
+whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
+`signoff/pending`.
+
+```
+apt-get install -y make patch && python3 -m pip install numpy
+rsync -rl --exclude pending ../shared/lock/ .
+```
+
+The second command copies the locked corners and limits into `signoff/`; the copies are never edited.
+
+The test command runs the unit tests of the measurements and the procedure, then `signoff run` on each
+configuration in `signoff/`:
+
+```
+make check
+```
+
+`make chain` runs the chain testbench at typical and prints its gain. `.ci/run` installs the packages, runs
+`make check` and prints `signoff/pending`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one block a file, hand-written SPICE; `circuits/models/` holds the lumped spiral, bond-wire and pad models |
+| `benches/` | ngspice testbenches, one analysis set a deck |
+| `frontend/` | measurements, the trim procedure and the trim testbench |
+| `signoff/` | the sign-off configuration, the locked limits and corners, and `pending` |
+| `tests/` | unit tests, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | design review and design notes |
