@@ -38,6 +38,10 @@ ac lin 161 2.0g 2.8g
 let vpin = v(rf_p) - v(rf_n)
 let gain = db((v(xdut.lna_p) - v(xdut.lna_n)) / vpin)
 meas ac gain_db find gain at=2.40g
+
+* pin voltage over a matched pin's, 20 log|1 + S11|
+let pin = db(2 * vpin)
+meas ac pin_error_db find pin at=2.40g
 let at_peak = real(frequency) * (gain ge vecmax(gain))
 let gain_peak_ghz = vecmax(at_peak) / 1e9
 print gain_peak_ghz

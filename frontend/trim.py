@@ -17,17 +17,16 @@ class TrimError(ValueError):
 
 
 def load_table(path=TABLE):
-    """The gain that the trim aims at, the typical pin voltage against a matched pin's, and typical gain against code."""
+    """Typical gain and typical pin error (20 log|1 + S11|) against code, in dB."""
     try:
         table = json.loads(Path(path).read_text())
-        target = float(table["target_gain_db"])
-        pin_error = float(table["pin_error_db"])
         gains = [float(table["gain_db"][str(code)]) for code in CODES]
-    except (OSError, ValueError, KeyError, TypeError) as error:
+        pin_errors = [float(table["pin_error_db"][str(code)]) for code in CODES]
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
         raise TrimError(f"trim table {path}: {error}") from None
-    if not all(map(math.isfinite, [target, pin_error, *gains])):
+    if not all(map(math.isfinite, [*gains, *pin_errors])):
         raise TrimError(f"trim table {path} holds a value that is not finite")
-    return target, pin_error, gains
+    return gains, pin_errors
 
 
 def reading_gain_db(reading):
@@ -42,14 +41,17 @@ def reading_gain_db(reading):
 
 
 def pick_code(reading, table=None):
-    """The code whose predicted gain lies nearest the target, from one reading taken at the mid code.
+    """The code that brings a part's reading back to the typical part's, from one reading taken at the mid code.
 
-    The reading is taken against a fixed source, so the gain it implies is off the pin-referred gain by
-    20 log|1 + S11|; the typical part's share of that error is taken out.
+    The reading is taken against a fixed source, so it moves with 20 log|1 + S11| as well as with the
+    pin-referred gain, and both follow the LNA's gm. A part that reads d dB off the typical reading is taken
+    to have the gm of a typical part at the code whose reading lies d dB off mid code's, and the code that
+    restores the typical gm is returned.
     """
-    target, pin_error, gains = table or load_table()
-    shifts = [gain - gains[MID_CODE] for gain in gains]
-    wanted = target - (reading_gain_db(reading) - pin_error)
+    gains, pin_errors = table or load_table()
+    readings = [gain + pin_error for gain, pin_error in zip(gains, pin_errors)]
+    shifts = [value - readings[MID_CODE] for value in readings]
+    wanted = readings[MID_CODE] - reading_gain_db(reading)
     low, high = min(shifts), max(shifts)
     if not low - REACH_MARGIN_DB <= wanted <= high + REACH_MARGIN_DB:
         raise TrimError(f"the reading asks for {wanted:+.2f} dB, beyond the codes' reach of {low:+.2f} to {high:+.2f} dB")

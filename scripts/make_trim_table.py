@@ -1,16 +1,12 @@
 #!/usr/bin/env python3
-"""Writes frontend/trim_table.json from the typical LNA gain at every code and the typical chain run at mid code."""
+"""Writes frontend/trim_table.json: typical chain gain and pin error against code, from the lna_gain and chain benches."""
 import json
-import math
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from frontend.trim import PIN_AMPLITUDE_V  # noqa: E402
 CONFIG = "signoff/frontend.toml"
 
 
@@ -34,13 +30,11 @@ def main():
     codes = range(16)
     lna = figures("lna_gain", "--at", "code=" + ",".join(map(str, codes)))
     shift = {code: lna[code]["gain_db"] - lna[8]["gain_db"] for code in codes}
-    chain = figures("chain")[None]
-    pin_error = 20 * math.log10(chain["rf_amplitude_mv"] * 1e-3 / PIN_AMPLITUDE_V)
+    chain = figures("chain")[None]["gain_db"]
     table = {
         "generated_by": "scripts/make_trim_table.py: lna_gain (AC, every code) and chain (transient, code 8), typical corner, schematic",
-        "target_gain_db": round(chain["gain_db"], 4),
-        "pin_error_db": round(pin_error, 4),
-        "gain_db": {str(code): round(chain["gain_db"] + shift[code], 4) for code in codes},
+        "gain_db": {str(code): round(chain + shift[code], 4) for code in codes},
+        "pin_error_db": {str(code): round(lna[code]["pin_error_db"], 4) for code in codes},
     }
     (ROOT / "frontend" / "trim_table.json").write_text(json.dumps(table, indent=1) + "\n")
     print(json.dumps(table, indent=1))

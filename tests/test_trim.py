@@ -6,7 +6,7 @@ from pathlib import Path
 from frontend import trim
 
 CASES = json.loads((Path(__file__).parent / "cases" / "trim_readings.json").read_text())
-TABLE = (CASES["table"]["target_gain_db"], CASES["table"]["pin_error_db"], [CASES["table"]["gain_db"][str(code)] for code in trim.CODES])
+TABLE = tuple([CASES["table"][key][str(code)] for code in trim.CODES] for key in ("gain_db", "pin_error_db"))
 
 
 def as_reading(value):
@@ -33,18 +33,18 @@ class Procedure(unittest.TestCase):
         self.assertAlmostEqual(trim.PIN_AMPLITUDE_V, 4.472e-3, delta=1e-6)
         self.assertAlmostEqual(trim.reading_gain_db(2 * trim.PIN_AMPLITUDE_V), 6.0206, places=3)
 
-    def test_pin_error_is_taken_out(self):
-        # a part whose pins sit 0.74 dB above a matched pin, as the typical one does, reads 0.74 dB high
-        shifted = (TABLE[0], 0.74, TABLE[2])
-        for case in CASES["picks"]:
-            with self.subTest(case["why"]):
-                self.assertEqual(trim.pick_code(case["reading"] * 10 ** (0.74 / 20), shifted), case["code"])
-        self.assertEqual(trim.pick_code(CASES["picks"][4]["reading"], shifted), 15)
+    def test_pin_error_counts_in_the_reading(self):
+        # a reading 0.2 dB above the typical one asks for twice the code change when the pin error stays put
+        gains, _ = TABLE
+        flat = (gains, [0.0] * 16)
+        reading = CASES["picks"][5]["reading"]
+        self.assertEqual(trim.pick_code(reading * 10 ** (0.2 / 20), flat), 4)
+        self.assertEqual(trim.pick_code(reading, TABLE), 6)
 
     def test_product_table_reads(self):
-        target, _, gains = trim.load_table()
-        self.assertEqual(len(gains), 16)
-        self.assertTrue(14 < target < 30 and all(map(math.isfinite, gains)))
+        gains, pin_errors = trim.load_table()
+        self.assertEqual((len(gains), len(pin_errors)), (16, 16))
+        self.assertTrue(14 < gains[trim.MID_CODE] < 30 and all(map(math.isfinite, gains + pin_errors)))
 
     def test_missing_table_fails(self):
         with self.assertRaises(trim.TrimError):
