@@ -15,19 +15,9 @@ rreturn rf_src_n 0 1meg noisy=0
 rlo_p lo_p 0 50
 rlo_n lo_n 0 50
 
-vcode0 code_src0 0 {vdd*(code - 2*floor(code/2))}
-vcode1 code_src1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vcode2 code_src2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vcode3 code_src3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-rcode0 code_src0 code0 1k
-rcode1 code_src1 code1 1k
-rcode2 code_src2 code2 1k
-rcode3 code_src3 code3 1k
+.include code_pins.inc
 
-cload_p if_p 0 2p
-rload_p if_p 0 10k
-cload_n if_n 0 2p
-rload_n if_n 0 10k
+.include if_loads.inc
 
 .control
 noise v(xdut.lna_p, xdut.lna_n) vin lin 1 2.44g 2.44g

@@ -18,16 +18,10 @@ vlo_n lo_src_n 0 dc 0 sin(0 {lo_emf} 2.41g 0 0 180)
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 
-* code pins held at mid code; their drivers' current is the register's, not the macro's
-vcode0 code0 0 0
-vcode1 code1 0 0
-vcode2 code2 0 0
-vcode3 code3 0 {vdd}
+* the code drivers' current is the register's, not the macro's
+.include code_pins.inc
 
-cload_p if_p 0 2p
-rload_p if_p 0 10k
-cload_n if_n 0 2p
-rload_n if_n 0 10k
+.include if_loads.inc
 
 .control
 save vdd vsupply#branch

@@ -25,17 +25,10 @@ rreturn rf_n 0 1meg
 rlo_p lo_p 0 50
 rlo_n lo_n 0 50
 
-* mid code
-rcode0 code0 0 1k
-rcode1 code1 0 1k
-rcode2 code2 0 1k
-vcode3 code_src3 0 {vdd}
-rcode3 code_src3 code3 1k
+.param code=8
+.include code_pins.inc
 
-cload_p if_p 0 2p
-rload_p if_p 0 10k
-cload_n if_n 0 2p
-rload_n if_n 0 10k
+.include if_loads.inc
 
 .control
 sp dec 100 0.1g 10g

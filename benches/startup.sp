@@ -24,10 +24,7 @@ vlo_n lo_src_n 0 dc 0 sin(0 {lo_emf*lo_on} 2.41g 0 0 180)
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 
-cload_p if_p 0 2p
-rload_p if_p 0 10k
-cload_n if_n 0 2p
-rload_n if_n 0 10k
+.include if_loads.inc
 
 * The loop also has a zero-current solution, so the reference operating point is held at the designed state.
 .nodeset v(xdut.xreference.vn)=0.65 v(xdut.xreference.vp)={vdd-1.2}
