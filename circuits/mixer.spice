@@ -2,8 +2,8 @@
 .subckt mixer in_p in_n lo_p lo_n out_p out_n ibias vdd vss
 
 * rf coupling and gate bias
-xcc_p in_p g_p sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ about 650 fF, 1 dB against the gate
-xcc_n in_n g_n sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcc_p in_p g_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, 0.35 dB against the gate, so mim against mos corners move it little
+xcc_n in_n g_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrg_p gate_bias g_p vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kohm
 xrg_n gate_bias g_n vss sky130_fd_pr__res_high_po w=0.35 l=20
 
@@ -14,13 +14,18 @@ xrlo_p lo_bias lo_gate_p vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 ko
 xrlo_n lo_bias lo_gate_n vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * degeneration
-xdegen s_p s_n vss sky130_fd_pr__res_high_po w=2.85 l=7.1 $ about 950 ohm, gm rdeg/2 near 2
+xdegen s_p s_n vss sky130_fd_pr__res_high_po w=2.85 l=12.4 $ about 1.5 kohm, gm rdeg/2 near 1.9
+
+* The source junctions shunt the degeneration at rf and raised the gain at slow corners. A gate-source
+* capacitor sized to gm rdeg/2 times the source node capacitance cancels that, so gm rl holds over corners.
+xcgs_p g_p s_p sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 $ about 48 fF, with cgs about gm rdeg/2 times the source node capacitance
+xcgs_n g_n s_n sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 
 * loads and their bypass
-xload_p vdd out_p vss sky130_fd_pr__res_high_po w=2.85 l=8.6 $ about 1.12 kohm, 0.3 V drop at typical
-xload_n vdd out_n vss sky130_fd_pr__res_high_po w=2.85 l=8.6
-xbypass_p vdd out_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, pole near 150 MHz
-xbypass_n vdd out_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xload_p vdd out_p vss sky130_fd_pr__res_high_po w=2.85 l=14.5 $ about 1.76 kohm, 0.27 V drop at typical, 0.32 V at ff_hot and 1.62 V
+xload_n vdd out_n vss sky130_fd_pr__res_high_po w=2.85 l=14.5
+xbypass_p vdd out_p sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ about 650 fF, pole near 140 MHz
+xbypass_n vdd out_n sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * sink bias
 xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ unit of the sinks, 20 uA
