@@ -10,7 +10,9 @@ Deviations from the block table
 ``mixer_core`` has a ``bias`` port between ``out_n`` and ``vss``. The two current sinks of the transconductor
 need a gate bias, and the block table gives the core no net for it.
 
-@LNA_CORE_PORTS@
+``lna_core`` has a ``cascode`` port after ``bias``. The trim current enters at the cascode gate line, and a
+res_high_po in ``lna`` drops it to the input gate line (``bias``), so the parent needs both nets. The ``vdd``
+port is kept for the block table, although nothing inside the cell uses it any more.
 
 LNA
 ---
@@ -28,7 +30,28 @@ Tank MIM at 60% of the tank capacitance
    A 15 nH tank at 2.41 GHz needs 291 fF, and the load, wiring and cascode give about 115 fF. MOS capacitors in
    ``lna_core`` carry the rest, so the MIM share stays under 40%.
 
-@LNA_SECOND_PASS@
+Tank centred at 2.27 GHz in the chain
+   The tank was first centred with a 60 fF stand-in for the mixer. The real mixer input (about 76 fF a side
+   through Cc) and the routing loads put the gain peak at 2.27 GHz at tt, 2.21 GHz at ss_cold and 2.32 GHz at
+   ff_hot (``lna_gain``). The tank was re-centred on the real load, with Ld of 10 nH and its shunt res_high_po of
+   1.7 kohm (Rp about 630 ohms, loaded Q about 4). The MIM tank capacitor moved the peak 2.5% over the cap
+   corners and was replaced with a MOS capacitor in inversion, which moves under 0.5%. The peak now sits at
+   2.395 GHz at tt, 2.37 GHz at ss_cold and 2.415 GHz at ff_hot.
+
+LNA current followed vdd instead of the trim current
+   The bias diode sat at Vds = Vgs while each input device's drain sat at vdd minus the cascode's Vgs, so DIBL of
+   the L = 0.15 devices scaled the mirror ratio with the supply. The LNA current over the trim current was 16.4
+   at ss_cold and 23.2 at ff_hot against 18 designed, which made the pin-to-tank gain 18.7 dB at ss_cold against
+   20.6 dB at tt. A stacked replica of input and cascode needs 1.7 V at ss_cold and does not fit at 1.62 V. The
+   trim current now enters the cascode gate line and drops across a res_high_po to the input gate line, and a
+   replica of one twelfth of a half (input device under cascode) sits between them, so the input devices' Vds
+   equals the replica's (about 0.4 V) whatever the supply. The ratio is 23.2 to 24.0 at every corner (24
+   designed), and the pin-to-tank gain at code 8 stays within 0.48 dB over the three corners at 1.62 and 1.98 V.
+
+Noise figure rose to 5.3 dB after the bias change
+   The input devices' Vds fell from 0.9 to 0.32 V, and the current fell 10%, partly because the spiral model's
+   loss resistor also drops DC. The replica ratio is 1:12 with Vds near 0.4 V, and Ls is back at 3.5 nH, which
+   gives 4.90 dB at tt (``noise``). The 4.5 dB target at typical is missed.
 
 Mixer and IF buffer
 -------------------
