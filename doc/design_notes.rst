@@ -75,6 +75,31 @@ Replica stack current moved 15% over mismatch samples
 IF buffer drew 0.51 mA
    The 10 kohm loads to ground take 80 uA a side on top of the sinks. The sinks were cut from 160 to 100 uA.
 
+Mixer and buffer gain moved 1 dB over corners and supply
+   Once the LNA held its gain, the mixer-plus-buffer part of the chain ran from -3.34 dB (ss, 1.98 V) to
+   -4.32 dB (ff, 1.62 V). Three causes were found. The 650 fF Cc lost 1 dB against the MOS gate and followed the
+   MIM corner, the transconductors' source junctions (about 35 fF) bypassed the degeneration at 2.4 GHz by 3 to
+   8% depending on process, and the follower lost gain to body effect. Cc is 1.8 pF, a 48 fF MIM from each gate
+   to its source cancels the junction bypass (its value is gm Rdeg/2 times the source-node capacitance), the
+   transconductor is scaled to 150 uA so that the mixer input stays near 75 fF, and the LVT followers have their
+   body tied to the source. The part now moves 0.40 dB over 13 corner, supply and temperature points, and the
+   chain's untrimmed range at mid code is 16.79 to 17.62 dB (``chain``).
+
+Splitting the degeneration resistor cost 0.6 dB
+   Two halves with a grounded centre tap each carry their own contact-head resistance, so together they are
+   more than one resistor. A single resistor is kept.
+
+More degeneration did not reduce the supply term
+   Raising gm Rdeg/2 to about 2.9 lost 0.8 dB and left the supply term at 0.17 dB, because it comes from the
+   reference's mixer current, which rises 4.5% from 1.62 to 1.98 V. With an ideal bias current the core's own
+   supply term is 0.05 dB. gm Rdeg/2 stays near 1.9.
+
+Notes for the layout
+   The LVT followers of ``if_buffer`` have their body tied to the source, so they must sit in an isolated
+   p-well (deep n-well). The kit's MIM model has no bottom-plate capacitance, and each large MIM (Cdc about 7 pF,
+   Cc about 1.8 pF) carries an estimated 12 to 50 fF from its bottom plate to substrate that no run includes yet.
+   Each MIM's metal3 plate should face the node that can least afford the load (the tank side for Cc).
+
 Reference and trim mirror
 -------------------------
 
@@ -96,6 +121,15 @@ Code 0 picked for a typical part
    tt), and the first procedure read that as 0.74 dB of excess gain. The table now carries the typical pin error,
    and the procedure takes it out before comparing with the target.
 
+Trimmed spread wider than the untrimmed spread
+   With the typical pin error taken out, the whole sign-off run still gave a trimmed spread 0.21 dB wider than
+   the untrimmed one. The pin error itself follows gm (Re(Zin) moves with the LNA current), so a source-referred
+   reading moves about twice as fast as the pin-referred gain, and the procedure over-corrected. The table now
+   holds the typical pin error at every code, and the procedure picks the code that brings the reading back to
+   the typical part's, which restores the typical gm. The trimmed spread is then 1.19 dB against 1.31 dB
+   untrimmed (whole ``signoff run``). At ss_cold and ff_hot the code still moves the wrong way (codes 12 and 5),
+   because there the pin error does not come from gm alone.
+
 Testbenches
 -----------
 
@@ -114,4 +148,43 @@ Resistor noise
    value gives a ratio of 1.000 at tt, ss_cold and ff_hot (``resistor_noise``), so the kit's poly resistor makes
    4kTR of noise in ngspice and the noise figures count its noise.
 
-@LNA_GAIN_TABLE@
+LNA gain against code
+---------------------
+
+Pin-to-tank gain at 2.40 GHz with the real mixer as load, one AC run at each code and corner
+(``signoff sim signoff/frontend.toml lna_gain --corner tt,ss_cold,ff_hot --at code=0,8,15``, schematic). The
+pin error is 20 log|1 + S11|, the pin voltage over a matched pin's for the same source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 (dB)
+     - Code 8 (dB)
+     - Code 15 (dB)
+     - LNA current at code 8 (mA)
+     - Pin error at code 0 / 8 / 15 (dB)
+   * - tt
+     - 19.87
+     - 20.54
+     - 20.86
+     - 1.25
+     - -1.22 / -0.34 / +0.19
+   * - ss_cold
+     - 19.00
+     - 20.00
+     - 20.48
+     - 0.84
+     - -1.88 / -1.05 / -0.53
+   * - ff_hot
+     - 20.05
+     - 20.55
+     - 20.80
+     - 1.84
+     - -0.39 / +0.44 / +0.95
+
+The trim moves the LNA gain by -0.67/+0.32 dB at tt and -1.0/+0.49 dB at ss_cold, more than the plan's
+-0.5/+0.3 dB, because the capacitive match makes Re(Zin) and s follow gm more closely. The pin error moves
+about as much as the gain, so a source-referred reading moves about twice as fast as the pin-referred gain
+over the codes. The procedure's table holds both.
+

@@ -107,18 +107,23 @@ simulation that shows it.
      - Fix
      - Covered by
    * - 12
-     - The gain-spread budget leaves out the tank's shunt resistor, which constant-gm bias does not cancel:
-       at +/-15% it moves Rp by +0.6/-0.7 dB while gm tracking returns about 0.25 dB through s.
+     - The gain-spread budget leaves out the tank's shunt resistor, which constant-gm bias does not cancel. At
+       +/-15% it moves Rp by +0.6/-0.7 dB while gm tracking returns only about 0.25 dB through s.
      - serious
-     - See the design notes for the measured split. Still open.
+     - Rp was re-split between spiral and shunt (Ld 10 nH, shunt 1.7 kohm, each about half the loss), so the
+       resistor's pull on Rp offsets its pull on gm. The LNA's pin-to-tank gain at mid code stays within 0.67 dB
+       over the three corners and both supply ends (design notes).
      - ``lna_gain`` at the three corners; the spread goals
    * - 13
-     - The trim reading is taken against a fixed -40 dBm source, so it is source-referred, while the gain is
-       pin-referred. A resistor-only corner can move the two in opposite directions and the procedure then
-       moves the code the wrong way.
+     - The trim reading is taken against a fixed -40 dBm source, so it is source-referred while the gain is
+       pin-referred. A corner part can move the two in opposite directions, and the procedure then moves the code
+       the wrong way.
      - serious
-     - The goal ``trim_spread_gain_db`` requires the trimmed spread to be no larger than the untrimmed one.
-       The reading-to-code map from the model's corners is not built yet.
+     - The goal ``trim_spread_gain_db`` requires the trimmed spread to be no wider than the untrimmed one. The
+       procedure's table carries the typical pin error at every code, and the procedure restores the typical
+       reading instead of the typical gain. The goal is met (1.19 dB trimmed against 1.31 dB untrimmed), but the
+       process corners are still moved the wrong way. The reading-to-code map from the model's corners is not
+       built yet.
      - ``trim``, goal ``trim_spread_gain_db``
    * - 14
      - Removing the wire loads of a drawn cell would also remove wires that are never drawn (core to spirals,

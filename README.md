@@ -27,7 +27,30 @@ at 27 C, 1.8 V and mid code, and `frontend/trim.py` picks the code.
 
 ## Results
 
-@RESULTS@
+Every figure below comes from the schematic (no block is drawn or extracted yet), from one whole
+`signoff run signoff/frontend.toml` on a clean clone of commit 6158887. The testbench that
+made each figure is named. Corners are tt (1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, res and cap high) and
+ff_hot (fast, 1.98 V, 85 C, res and cap low); mismatch samples are at tt.
+
+| Figure | Limit | Result | Worst at | Testbench |
+|---|---|---|---|---|
+| Conversion gain, mid code, typical | at least 14 dB | 17.40 dB | tt | `chain` |
+| Conversion gain after trim, corners (1.62 and 1.98 V by -40 and 85 C each) | at least 14 dB | 16.68 to 17.87 dB | ff_hot | `trim` |
+| Conversion gain after trim, 8 mismatch samples | at least 14 dB | 16.71 to 17.73 dB | sample 3 | `trim` |
+| Trimmed gain spread, corners and samples | at most 2 dB | 1.19 dB (untrimmed 1.31 dB) | | `trim` |
+| S11, 2.40 to 2.48 GHz, every code | at most -8 dB | -9.9 dB | ff_hot, code 15 | `s11` |
+| LNA noise figure at 2.44 GHz | at most 6 dB | 4.6 to 5.4 dB | ss_cold | `noise` |
+| LNA stability, least mu from 0.1 to 10 GHz | above 1 | 1.057 | ss_cold, 10 GHz | `stability` |
+| Supply power, 1.8 V, 27 C, typical | at most 5 mW | 3.92 mW | tt | `power` |
+| Start-up, reference current after 10 us and 1 ms ramps over its designed value, 10 samples | at least 0.95 | 1.000 | ss_cold | `startup` |
+| Least Vds - Vdsat, LNA and mixer, LO running, 1.62 V | at least 50 mV | 118 mV (slow, -40 C), 135 mV (fast, 85 C) | ss_cold sample 4 | `startup` |
+| Start-up circuit current after the ramps, 10 samples | under 1 uA | 1.4 nA | ss_cold | `startup` |
+| Chain IIP3 | at least -20 dBm | not built yet (model) | | |
+| Model against transistors, gain | within 1 dB | not built yet (model) | | |
+| Chain DSB noise figure (stretch, an estimate from .noise at frozen LO phases) | at most 12 dB | 9.9 to 11.0 dB | ss_cold | `chain_noise` |
+
+The rows still open, and the parts not built yet (layout, extraction, the model, the datasheet and the
+200-sample Monte Carlo), are listed in `signoff/pending`.
 
 ## Pins
 
