@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst
-corners with real loads and recomputing its budgets. Each finding below failed a case in the plan, and the plan
+The findings below come from concrete cases worked through the plan before any circuit was drawn, at the
+worst corners with real loads, and from its budgets recomputed. Each one failed a case in the plan, and the plan
 was changed for it. The last column names the testbench or run that now covers the finding; where that run is
 not built yet, the finding is on ``signoff/pending``.
 
