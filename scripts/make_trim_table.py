@@ -9,6 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/frontend.toml"
 
+sys.path.insert(0, str(ROOT))
+from frontend.trim import CODES, MID_CODE  # noqa: E402
+
 
 def figures(bench, *extra):
     """{code: {figure: value}} from one signoff sim run at the typical corner (code None where the run sets none)."""
@@ -27,14 +30,13 @@ def figures(bench, *extra):
 
 
 def main():
-    codes = range(16)
-    lna = figures("lna_gain", "--at", "code=" + ",".join(map(str, codes)))
-    shift = {code: lna[code]["gain_db"] - lna[8]["gain_db"] for code in codes}
+    lna = figures("lna_gain", "--at", "code=" + ",".join(map(str, CODES)))
+    shift = {code: lna[code]["gain_db"] - lna[MID_CODE]["gain_db"] for code in CODES}
     chain = figures("chain")[None]["gain_db"]
     table = {
         "generated_by": "scripts/make_trim_table.py: lna_gain (AC, every code) and chain (transient, code 8), typical corner, schematic",
-        "gain_db": {str(code): round(chain + shift[code], 4) for code in codes},
-        "pin_error_db": {str(code): round(lna[code]["pin_error_db"], 4) for code in codes},
+        "gain_db": {str(code): round(chain + shift[code], 4) for code in CODES},
+        "pin_error_db": {str(code): round(lna[code]["pin_error_db"], 4) for code in CODES},
     }
     (ROOT / "frontend" / "trim_table.json").write_text(json.dumps(table, indent=1) + "\n")
     print(json.dumps(table, indent=1))

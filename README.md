@@ -67,10 +67,11 @@ The LNA current is (19 + code)/27 of its nominal value, 0.70 at code 0 and 1.26 
 ## Trim
 
 The production reading is the differential IF amplitude in volts (peak) with a -40 dBm tone at 2.40 GHz from a
-100 ohm differential source, at 27 C, 1.8 V and code 8. `frontend.trim.pick_code(reading)` returns the code. It
-takes out the typical pin error (the pins of a typical part are not exactly matched, so a source-referred
-reading differs from the pin-referred gain by 20 log|1 + S11|) and picks the code whose predicted gain lies
-nearest the typical gain. It refuses a missing, non-finite, zero or negative reading, and one whose implied
+100 ohm differential source, at 27 C, 1.8 V and code 8. `frontend.trim.pick_code(reading)` returns the code. A
+source-referred reading moves with 20 log|1 + S11| as well as with the pin-referred gain, and both follow the
+LNA's gm, so the procedure's table holds the typical gain and the typical pin error at every code. The
+procedure returns the code that brings the part's reading back to the typical part's reading at mid code,
+which restores the typical gm. It refuses a missing, non-finite, zero or negative reading, and one whose implied
 error lies more than 1 dB beyond the codes' reach. Its table, `frontend/trim_table.json`, is written by
 `make trim-table` from typical runs of the `lna_gain` and `chain` testbenches.
 
