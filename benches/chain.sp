@@ -8,9 +8,9 @@ receive chain, conversion gain at one code
 xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 vdd 0 frontend
 vsupply vdd 0 {vdd}
 
-* -40 dBm available at 2.40 GHz, 50 ohms a pin
-vrf_p rf_src_p 0 dc 0 sin(0 {rf_emf} 2.40g 0 0 0)
-vrf_n rf_src_n 0 dc 0 sin(0 {rf_emf} 2.40g 0 0 180)
+* -40 dBm available at 2.40 GHz, 50 ohms a pin, with an ac part for the trim bench's noise run
+vrf_p rf_src_p 0 dc 0 ac 0.5 sin(0 {rf_emf} 2.40g 0 0 0)
+vrf_n rf_src_n 0 dc 0 ac 0.5 180 sin(0 {rf_emf} 2.40g 0 0 180)
 rrf_p rf_src_p rf_p 50
 rrf_n rf_src_n rf_n 50
 

@@ -1,4 +1,4 @@
-mixer and if buffer, conversion gain and headroom
+mixer and if buffer, conversion gain and load drop
 .include ../circuits/mixer.spice
 
 .param rf_amplitude=50m
@@ -35,14 +35,6 @@ rload_n if_n 0 10k
 
 .control
 save vdd_mixer in_p in_n if_p if_n mix_p mix_n vsupply_mixer#branch vsupply_buffer#branch
-save @m.xmix.xcore.xgm_p.msky130_fd_pr__nfet_01v8[vds] @m.xmix.xcore.xgm_p.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xmix.xcore.xgm_n.msky130_fd_pr__nfet_01v8[vds] @m.xmix.xcore.xgm_n.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xmix.xcore.xsink_p.msky130_fd_pr__nfet_01v8[vds] @m.xmix.xcore.xsink_p.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xmix.xcore.xsink_n.msky130_fd_pr__nfet_01v8[vds] @m.xmix.xcore.xsink_n.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xmix.xcore.xsw_pp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmix.xcore.xsw_pp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xmix.xcore.xsw_pn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmix.xcore.xsw_pn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xmix.xcore.xsw_np.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmix.xcore.xsw_np.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xmix.xcore.xsw_nn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmix.xcore.xsw_nn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
 op
 let rl_drop_mv = 1e3 * (vdd_mixer - mix_p)
@@ -60,23 +52,5 @@ set wr_singlescale
 set wr_vecnames
 wrdata mixer_gain.txt v(in_p,in_n) v(if_p,if_n)
 
-* least vds - vdsat of the core devices over the last 20 ns
-let late = time >= 130n
-let margin_xgm_p = 1e3 * vecmin((@m.xmix.xcore.xgm_p.msky130_fd_pr__nfet_01v8[vds] - @m.xmix.xcore.xgm_p.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
-let margin_xgm_n = 1e3 * vecmin((@m.xmix.xcore.xgm_n.msky130_fd_pr__nfet_01v8[vds] - @m.xmix.xcore.xgm_n.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
-let margin_xsink_p = 1e3 * vecmin((@m.xmix.xcore.xsink_p.msky130_fd_pr__nfet_01v8[vds] - @m.xmix.xcore.xsink_p.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
-let margin_xsink_n = 1e3 * vecmin((@m.xmix.xcore.xsink_n.msky130_fd_pr__nfet_01v8[vds] - @m.xmix.xcore.xsink_n.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
-let margin_xsw_pp = 1e3 * vecmin((@m.xmix.xcore.xsw_pp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xmix.xcore.xsw_pp.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * late + 10 * (1 - late))
-let margin_xsw_pn = 1e3 * vecmin((@m.xmix.xcore.xsw_pn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xmix.xcore.xsw_pn.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * late + 10 * (1 - late))
-let margin_xsw_np = 1e3 * vecmin((@m.xmix.xcore.xsw_np.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xmix.xcore.xsw_np.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * late + 10 * (1 - late))
-let margin_xsw_nn = 1e3 * vecmin((@m.xmix.xcore.xsw_nn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xmix.xcore.xsw_nn.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * late + 10 * (1 - late))
-print margin_xgm_p margin_xgm_n margin_xsink_p margin_xsink_n margin_xsw_pp margin_xsw_pn margin_xsw_np margin_xsw_nn
-let sat_margin_mv = margin_xgm_p
-foreach margin margin_xgm_n margin_xsink_p margin_xsink_n margin_xsw_pp margin_xsw_pn margin_xsw_np margin_xsw_nn
-  if $margin < sat_margin_mv
-    let sat_margin_mv = $margin
-  end
-end
-print sat_margin_mv
 .endc
 .end

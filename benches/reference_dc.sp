@@ -20,19 +20,25 @@ rcode3 drive3 code3 1k
 
 * blocks under test
 xref ref_trim ref_mixer ref_buffer ref_supply 0 reference
-xtrim iin code0 code1 code2 code3 iout vdd 0 trim_mirror
+xtrim iin code0 code1 code2 code3 lna_fixed lna_switched vdd 0 trim_mirror
 
 * ammeters
 vsense_ref vdd ref_supply 0
 vsense_trim iin ref_trim 0
-vsense_mixer ref_mixer mixer_bias 0
+vsense_mixer mixer_bias ref_mixer 0
 vsense_buffer ref_buffer buffer_bias 0
-vsense_lna iout lna_bias 0
+vsense_fixed lna_fixed lna_cascode 0
+vsense_switched lna_switched lna_gate 0
 
-* bias diodes of the mixer, the if buffer and the lna
-xdiode_mixer mixer_bias mixer_bias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiode_buffer buffer_bias buffer_bias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiode_lna lna_bias lna_bias 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.18 ps=10.18
+* bias diodes of the mixer and the if buffer
+xdiode_mixer mixer_bias mixer_bias vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=3 nf=8 ad=55.7 as=55.7 pd=385 ps=385
+xdiode_buffer buffer_bias buffer_bias 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+
+* lna bias lines, a copy of its level shift and replica
+* The fixed units drop across the shift to the gate line, so the cascode line sits 0.3 to 0.55 V above it.
+xshift lna_cascode lna_gate 0 sky130_fd_pr__res_high_po w=0.69 l=23
+xreplica_in replica_mid lna_gate 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xreplica_cascode lna_gate lna_cascode replica_mid 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * The loop has a zero-current solution. Hold the operating point at the designed state so that
 * the ramps below are compared with it even when the start-up fails.
@@ -41,7 +47,7 @@ xdiode_lna lna_bias lna_bias 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.39 as
 .control
 option noinit
 
-* The start-up current is taken as what the reference draws beyond its core and output branches,
+* The start-up current is taken as what the reference draws beyond its core and sourced output branches,
 * from devices that stay in the netlist when the start-up is removed.
 save all @m.xref.xm1.msky130_fd_pr__nfet_01v8[id] @m.xref.xm1.msky130_fd_pr__nfet_01v8[gm]
 save @m.xref.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xref.xm2b.msky130_fd_pr__nfet_01v8[id]
@@ -59,25 +65,18 @@ let gm1 = @m.xref.xm1.msky130_fd_pr__nfet_01v8[gm]
 let ib_trim_ua = 1e6*i(vsense_trim)
 let ib_mixer_ua = 1e6*i(vsense_mixer)
 let ib_buffer_ua = 1e6*i(vsense_buffer)
-let iout_ua = 1e6*i(vsense_lna)
+let lna_fixed_ua = 1e6*i(vsense_fixed)
+let lna_switched_ua = 1e6*i(vsense_switched)
+let lna_bias_ua = lna_fixed_ua + lna_switched_ua
+let cascode_line = v(lna_cascode)
+let gate_line = v(lna_gate)
 let core_ua = 1e6*m1
 let supply_ua = -1e6*i(vsup)
+let reference_ua = 1e6*i(vsense_ref)
 let gm_r = gm1*v(xref.rs)/m2
-print ib_trim_ua ib_mixer_ua ib_buffer_ua iout_ua core_ua supply_ua gm_r
+print ib_trim_ua ib_mixer_ua ib_buffer_ua lna_fixed_ua lna_switched_ua lna_bias_ua core_ua reference_ua supply_ua gm_r
+print cascode_line gate_line
 set core_op = $&m1
-set lna_bias = $&v(lna_bias)
-
-* trim output held at 0.45 V and then at 0.75 V by a shift above the lna diode
-let shift = 0.45 - $lna_bias
-alter vsense_lna dc = $&shift
-op
-set iout_low = $&i(vsense_lna)
-let shift = 0.75 - $lna_bias
-alter vsense_lna dc = $&shift
-op
-let iout_compliance = i(vsense_lna)/$iout_low
-print iout_compliance
-alter vsense_lna dc = 0
 
 * The ramps start from the zero state. The supply and code sources get a dc value of 0, because
 * the transient's own operating point takes the dc value, not the value of the ramp at time 0.
@@ -95,7 +94,7 @@ let m2a = @m.xref.xm2a.msky130_fd_pr__nfet_01v8[id]
 let m2b = @m.xref.xm2b.msky130_fd_pr__nfet_01v8[id]
 let m2c = @m.xref.xm2c.msky130_fd_pr__nfet_01v8[id]
 let m2d = @m.xref.xm2d.msky130_fd_pr__nfet_01v8[id]
-let startup = i(vsense_ref) - m1 - m2a - m2b - m2c - m2d - i(vsense_mixer) - i(vsense_buffer)
+let startup = i(vsense_ref) - m1 - m2a - m2b - m2c - m2d - i(vsense_buffer)
 let iref_ratio_10us = m1[last]/$core_op
 print iref_ratio_10us
 let startup_end = startup[last]
@@ -119,7 +118,7 @@ let m2a = @m.xref.xm2a.msky130_fd_pr__nfet_01v8[id]
 let m2b = @m.xref.xm2b.msky130_fd_pr__nfet_01v8[id]
 let m2c = @m.xref.xm2c.msky130_fd_pr__nfet_01v8[id]
 let m2d = @m.xref.xm2d.msky130_fd_pr__nfet_01v8[id]
-let startup = i(vsense_ref) - m1 - m2a - m2b - m2c - m2d - i(vsense_mixer) - i(vsense_buffer)
+let startup = i(vsense_ref) - m1 - m2a - m2b - m2c - m2d - i(vsense_buffer)
 let iref_ratio_1ms = m1[last]/$core_op
 print iref_ratio_1ms
 

@@ -26,6 +26,8 @@ rlo_n lo_src_n lo_n 50
 
 .include if_loads.inc
 
+.include sense_devices.inc
+
 * The loop also has a zero-current solution, so the reference operating point is held at the designed state.
 .nodeset v(xdut.xreference.vn)=0.65 v(xdut.xreference.vp)={vdd-1.2}
 
@@ -70,42 +72,24 @@ destroy all
 alterparam held = 1
 alterparam lo_on = 1
 reset
-save @m.xdut.xlna.xcore.xin_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xcore.xin_p.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xlna.xcore.xin_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xcore.xin_n.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xlna.xcore.xcas_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xcore.xcas_p.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xlna.xcore.xcas_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xcore.xcas_n.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xlna.xcore.xreplica_in.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xcore.xreplica_in.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xlna.xcore.xreplica_cascode.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xcore.xreplica_cascode.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xmixer.xcore.xgm_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer.xcore.xgm_p.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xmixer.xcore.xgm_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer.xcore.xgm_n.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xmixer.xcore.xsink_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer.xcore.xsink_p.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xmixer.xcore.xsink_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer.xcore.xsink_n.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xmixer.xcore.xsw_pp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xmixer.xcore.xsw_pp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xdut.xmixer.xcore.xsw_pn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xmixer.xcore.xsw_pn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xdut.xmixer.xcore.xsw_np.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xmixer.xcore.xsw_np.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xdut.xmixer.xcore.xsw_nn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xmixer.xcore.xsw_nn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+foreach device in_p in_n cas_p cas_n replica_in replica_cascode gm_p gm_n
+  save @m.xsense_{$device}.msky130_fd_pr__nfet_01v8[vds] @m.xsense_{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+end
+foreach device sw_pp sw_pn sw_np sw_nn
+  save @m.xsense_{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsense_{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+end
 tran 4p 30n 0 4p
 let late = time >= 20n
-let margin_xin_p = 1e3 * vecmin((@m.xdut.xlna.xcore.xin_p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlna.xcore.xin_p.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
-let margin_xin_n = 1e3 * vecmin((@m.xdut.xlna.xcore.xin_n.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlna.xcore.xin_n.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
-let margin_xcas_p = 1e3 * vecmin((@m.xdut.xlna.xcore.xcas_p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlna.xcore.xcas_p.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
-let margin_xcas_n = 1e3 * vecmin((@m.xdut.xlna.xcore.xcas_n.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlna.xcore.xcas_n.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
-let margin_xreplica_in = 1e3 * vecmin((@m.xdut.xlna.xcore.xreplica_in.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlna.xcore.xreplica_in.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
-let margin_xreplica_cascode = 1e3 * vecmin((@m.xdut.xlna.xcore.xreplica_cascode.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlna.xcore.xreplica_cascode.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
-let margin_xgm_p = 1e3 * vecmin((@m.xdut.xmixer.xcore.xgm_p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer.xcore.xgm_p.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
-let margin_xgm_n = 1e3 * vecmin((@m.xdut.xmixer.xcore.xgm_n.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer.xcore.xgm_n.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
-let margin_xsink_p = 1e3 * vecmin((@m.xdut.xmixer.xcore.xsink_p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer.xcore.xsink_p.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
-let margin_xsink_n = 1e3 * vecmin((@m.xdut.xmixer.xcore.xsink_n.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer.xcore.xsink_n.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
-let margin_xsw_pp = 1e3 * vecmin((@m.xdut.xmixer.xcore.xsw_pp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmixer.xcore.xsw_pp.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * late + 10 * (1 - late))
-let margin_xsw_pn = 1e3 * vecmin((@m.xdut.xmixer.xcore.xsw_pn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmixer.xcore.xsw_pn.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * late + 10 * (1 - late))
-let margin_xsw_np = 1e3 * vecmin((@m.xdut.xmixer.xcore.xsw_np.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmixer.xcore.xsw_np.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * late + 10 * (1 - late))
-let margin_xsw_nn = 1e3 * vecmin((@m.xdut.xmixer.xcore.xsw_nn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmixer.xcore.xsw_nn.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * late + 10 * (1 - late))
-print margin_xin_p margin_xin_n margin_xcas_p margin_xcas_n margin_xreplica_in margin_xreplica_cascode margin_xgm_p margin_xgm_n margin_xsink_p margin_xsink_n margin_xsw_pp margin_xsw_pn margin_xsw_np margin_xsw_nn
 let sat_margin_mv = 1e6
-foreach margin margin_xin_p margin_xin_n margin_xcas_p margin_xcas_n margin_xreplica_in margin_xreplica_cascode margin_xgm_p margin_xgm_n margin_xsink_p margin_xsink_n margin_xsw_pp margin_xsw_pn margin_xsw_np margin_xsw_nn
-  if $margin < sat_margin_mv
-    let sat_margin_mv = $margin
-  end
+foreach device in_p in_n cas_p cas_n replica_in replica_cascode gm_p gm_n
+  let margin_{$device} = 1e3 * vecmin((@m.xsense_{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xsense_{$device}.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
+  print margin_{$device}
+  let sat_margin_mv = min(sat_margin_mv, margin_{$device})
+end
+foreach device sw_pp sw_pn sw_np sw_nn
+  let margin_{$device} = 1e3 * vecmin((@m.xsense_{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xsense_{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * late + 10 * (1 - late))
+  print margin_{$device}
+  let sat_margin_mv = min(sat_margin_mv, margin_{$device})
 end
 print sat_margin_mv
 .endc

@@ -17,7 +17,7 @@ xreplica_cascode bias cascode replica_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 
 * tank capacitors, gate on the drain, channel at vss
 * these sit at vds=0 in inversion, so leave them out of any saturation margin check.
-xtank_p vss d_p vss vss sky130_fd_pr__nfet_01v8 w=35 l=1 nf=5 ad=10.2 as=10.2 pd=70.6 ps=70.6  $ about 290 fF, centres the tank at 2.41 GHz and moves under 1% over corners
-xtank_n vss d_n vss vss sky130_fd_pr__nfet_01v8 w=35 l=1 nf=5 ad=10.2 as=10.2 pd=70.6 ps=70.6  $ same as xtank_p
+xtank_p vss d_p vss vss sky130_fd_pr__nfet_01v8 w=29 l=1 nf=4 ad=8.41 as=8.41 pd=58.6 ps=58.6  $ about 240 fF, centres the tank at 2.44 GHz and moves under 1% over corners
+xtank_n vss d_n vss vss sky130_fd_pr__nfet_01v8 w=29 l=1 nf=4 ad=8.41 as=8.41 pd=58.6 ps=58.6  $ same as xtank_p
 
 .ends lna_core

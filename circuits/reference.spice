@@ -2,14 +2,19 @@
 .subckt reference ib_trim ib_mixer ib_buffer vdd vss
 
 * core
-xm1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ moderate inversion at 10 uA (gm/id near 18), long for matching
-xm2a vp vn rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ four units of xm1, k = 4
-xm2b vp vn rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2c vp vn rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2d vp vn rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm3 vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide for a low vsg at 1.62 V, long for matching
+* LVT cascodes hold the nfet drains still. Without them the drains followed vdd, and channel-length modulation
+* raised every output 4.5 to 11% from 1.62 to 1.98 V. A pfet cascode does not fit, since xm4 alone takes 1.3 V at ss_cold.
+xm1 tail1 vn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ moderate inversion at 10 uA (gm/id near 18), long for matching
+xmc1 vn vcas tail1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt and wide for a low vgs, holds tail1 at 0.17 to 0.21 V
+xm2a tail2 vn rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ four units of xm1, k = 4
+xm2b tail2 vn rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2c tail2 vn rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2d tail2 vn rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmc2 vp vcas tail2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 1.5 times xmc1 lifts tail2 over the rs drop and leaves xmc2 its margin under vp at -40 C
+xm3 vcas vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide for a low vsg at 1.62 V, long for matching
 xm4 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xr rs vss vss sky130_fd_pr__res_high_po w=1.41 l=23 $ 5.6 kohm, 10 uA at typical
+xrcas vcas vn vss sky130_fd_pr__res_high_po w=1.41 l=40 $ 1.75 times xr, cascode line 75 to 115 mV above vn, the most where vdsat is largest (fast, hot)
 
 * start-up
 * While vn is low the pull-up lifts the kick gate and the kick pulls vp down. Once the core runs,
@@ -21,9 +26,11 @@ xmsu_sense kick vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 xmsu_kick vp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vp low until vn rises
 
 * outputs
-xmo_trim ib_trim vn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of xm1, 10 uA
-xmo_mixer1 ib_mixer vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ two units of xm4, 20 uA
-xmo_mixer2 ib_mixer vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmo_trim tail3 vn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of xm1, 10 uA
+xmc3 ib_trim vcas tail3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of xmc1, so xmo_trim sits at the vds of xm1
+xmo_mixer1 tail4 vn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two units of xm1, 20 uA pulled from the mixer's pfet mirror
+xmo_mixer2 tail4 vn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmc4 ib_mixer vcas tail4 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ two units of xmc1
 xmo_buffer1 ib_buffer vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ two units of xm4, 20 uA
 xmo_buffer2 ib_buffer vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 

@@ -5,10 +5,8 @@ import sys
 from pathlib import Path
 
 from .conversion import conversion_gain
-from .measure import MeasureError
+from .measure import BOLTZMANN, T0, MeasureError
 
-BOLTZMANN = 1.380649e-23
-T0 = 290.0
 SOURCE_OHMS = 100.0
 
 

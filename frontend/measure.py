@@ -73,3 +73,23 @@ def db20(ratio):
     if not ratio > 0:
         raise MeasureError(f"no gain from a ratio of {ratio}")
     return 20 * math.log10(ratio)
+
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+
+def noise_figure_db(output_noise, source_noise, temperature_c):
+    """Noise figure from the output noise power and the part of it that comes from the source resistors.
+
+    Both are densities at the output, taken at the simulation's temperature, where the source resistors make
+    4kTR with T of the run. The figure is referred to a source at T0 = 290 K.
+    """
+    values = (output_noise, source_noise, temperature_c)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise MeasureError(f"noise values not finite: {values}")
+    kelvin = temperature_c + 273.15
+    if not (0 < source_noise <= output_noise and kelvin > 0):
+        raise MeasureError(f"source noise {source_noise:g} against output noise {output_noise:g} at {kelvin:g} K")
+    factor = 1 + (output_noise - source_noise) * kelvin / (source_noise * T0)
+    return 10 * math.log10(factor)

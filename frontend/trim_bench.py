@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import trim
 from .conversion import conversion_gain
-from .measure import MeasureError
+from .measure import MeasureError, noise_figure_db
 from .ngspice_shared import NgSpice, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,6 +13,7 @@ CHAIN_DECK = ROOT / "benches" / "chain.sp"
 
 READ_AT = (1.8, 27)
 EVALUATE_AT = [(1.62, -40), (1.62, 85), (1.98, -40), (1.98, 85)]
+SAVED = "rf_p rf_n if_p if_n"
 
 
 def chain_circuit():
@@ -40,7 +41,7 @@ class Chain:
             f'.include "{os.environ["SIGNOFF_HEADER"]}"',
             f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
             chain_circuit(),
-            ".save rf_p rf_n if_p if_n",
+            f".save {SAVED}",
             ".end", ""]))
         self.spice = NgSpice(log)
         for setting in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set wr_singlescale", "set wr_vecnames"):
@@ -60,6 +61,31 @@ class Chain:
         return gain, if_amplitude
 
 
+    def noise_figure(self, code, vdd, temp):
+        """LNA noise figure at 2.44 GHz from .noise, against the 50 ohm source resistors of the chain bench."""
+        for command in (f"alterparam code={code}", f"alterparam vdd={vdd}", "reset", f"option temp={temp}", "save all",
+                        "noise v(xdut.lna_p, xdut.lna_n) vrf_p lin 1 2.44g 2.44g 1"):
+            self.spice.command(command)
+        printed = "\n".join(self.spice.command("print onoise_spectrum onoise_rrf_p onoise_rrf_n"))
+        for command in ("destroy all", "delete all", f"save {SAVED}"):
+            self.spice.command(command)
+        values = dict(re.findall(r"(onoise_\w+) = (\S+)", printed))
+        try:
+            total, source_p, source_n = (float(values[name]) for name in ("onoise_spectrum", "onoise_rrf_p", "onoise_rrf_n"))
+        except (KeyError, ValueError):
+            raise MeasureError(f"the noise run printed no densities: {printed!r}") from None
+        return noise_figure_db(total ** 2, source_p ** 2 + source_n ** 2, temp)
+
+
+def supply_term(gains):
+    """Largest gain change from the lowest to the highest supply at one temperature, from {(vdd, temp): dB}."""
+    low, high = min(vdd for vdd, _ in gains), max(vdd for vdd, _ in gains)
+    temps = {temp for _, temp in gains}
+    if low == high or any((vdd, temp) not in gains for vdd in (low, high) for temp in temps):
+        raise MeasureError(f"no supply pair at every temperature in {sorted(gains)}")
+    return max((gains[high, temp] - gains[low, temp] for temp in temps), key=abs)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     with open(folder / "trim_ngspice.log", "w") as log:
@@ -69,12 +95,16 @@ def main():
             print(f"read_if_mv = {reading * 1e3:.5f}")
             code = trim.pick_code(reading)
             print(f"code = {code}")
+            untrimmed_at = {}
             for vdd, temp in EVALUATE_AT:
                 untrimmed, _ = chain.gain(trim.MID_CODE, vdd, temp)
                 trimmed = untrimmed if code == trim.MID_CODE else chain.gain(code, vdd, temp)[0]
+                untrimmed_at[vdd, temp] = untrimmed
                 print(f"* at {vdd} V, {temp} C")
                 print(f"gain_db = {trimmed:.4f}")
                 print(f"untrimmed_gain_db = {untrimmed:.4f}")
+                print(f"nf_db = {chain.noise_figure(code, vdd, temp):.4f}")
+            print(f"supply_term_db = {supply_term(untrimmed_at):.4f}")
         except (SimulationError, MeasureError, trim.TrimError, KeyError) as error:
             sys.exit(f"trim bench failed: {error}")
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from frontend.conversion import conversion_gain
-from frontend.measure import MeasureError, read_wrdata, tone_amplitude
+from frontend.measure import MeasureError, noise_figure_db, read_wrdata, tone_amplitude
 
 CASES = Path(__file__).parent / "cases"
 
@@ -91,6 +91,25 @@ class ReadWrdata(unittest.TestCase):
         columns = read_wrdata(CASES / "wrdata_complex.txt")
         self.assertEqual(list(columns), ["frequency", "s_1_1", "s_2_1"])
         self.assertEqual(columns["s_2_1"][1], 0.25 - 0.5j)
+
+
+class NoiseFigure(unittest.TestCase):
+
+    def test_twice_the_source_noise_at_t0_is_3_db(self):
+        self.assertAlmostEqual(noise_figure_db(2e-16, 1e-16, 290 - 273.15), 10 * math.log10(2), places=6)
+
+    def test_hot_run_is_referred_to_t0(self):
+        # at 85 C the source makes 358/290 of its T0 noise, so the same excess counts 1.2345 times over
+        self.assertAlmostEqual(noise_figure_db(3e-16, 1e-16, 85), 10 * math.log10(1 + 2 * 358.15 / 290), places=6)
+
+    def test_swapped_arguments_fail(self):
+        with self.assertRaises(MeasureError):
+            noise_figure_db(1e-16, 3e-16, 27)
+
+    def test_missing_or_garbled_values_fail(self):
+        for values in ((float("nan"), 1e-16, 27), (3e-16, 0.0, 27), (3e-16, None, 27), (3e-16, 1e-16, -300)):
+            with self.subTest(values), self.assertRaises(MeasureError):
+                noise_figure_db(*values)
 
 
 if __name__ == "__main__":
