@@ -28,6 +28,8 @@ ac lin 161 2.0g 2.8g
 let vpin = v(rf_p) - v(rf_n)
 let gain = db((v(xdut.lna_p) - v(xdut.lna_n)) / vpin)
 meas ac gain_db find gain at=2.40g
+meas ac gain_centre_db find gain at=2.44g
+meas ac gain_top_db find gain at=2.48g
 
 * pin voltage over a matched pin's, 20 log|1 + S11|
 let pin = db(2 * vpin)

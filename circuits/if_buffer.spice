@@ -8,9 +8,9 @@ xfollow_p vdd in_p out_p out_p sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=1
 xfollow_n vdd in_n out_n out_n sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ same as xfollow_p
 
 * sinks, 7 units of the diode each
-xsink_p out_p ibias vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=0.5 nf=7 ad=5.08 as=5.08 pd=35.6 ps=35.6 $ 140 uA, the 10 kohm load draws the rest
-xsink_n out_n ibias vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=0.5 nf=7 ad=5.08 as=5.08 pd=35.6 ps=35.6 $ same as xsink_p
+xsink_p out_p ibias vss vss sky130_fd_pr__nfet_01v8 w=70 l=2 nf=7 ad=20.3 as=20.3 pd=141 ps=141 $ 140 uA, the 10 kohm load draws the rest, l=2 so that the current holds as the output follows vdd
+xsink_n out_n ibias vss vss sky130_fd_pr__nfet_01v8 w=70 l=2 nf=7 ad=20.3 as=20.3 pd=141 ps=141 $ same as xsink_p
 
 * bias diode
-xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ unit, takes 20 uA
+xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit, takes 20 uA
 .ends if_buffer
