@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: chain test signoff check trim-table clean
+.PHONY: chain test signoff check trim-table clean layout
 
 # conversion gain at typical, mid code
 chain:
@@ -13,7 +13,11 @@ test:
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: test signoff
+# leaf cells drawn with klayout.db, written to build/gds
+layout:
+	$(PYTHON) layout/draw.py
+
+check: layout test signoff
 
 # the procedure's table from the typical lna and chain runs
 trim-table:

@@ -2,22 +2,22 @@
 .subckt lna_core g_p g_n s_p s_n d_p d_n bias cascode vdd vss
 
 * input devices
-xin_p mid_p g_p s_p vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=48 ad=55.7 as=55.7 pd=384.6 ps=384.6  $ 0.6 mA at gm/id near 17, l=0.15 has the lowest channel noise
-xin_n mid_n g_n s_n vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=48 ad=55.7 as=55.7 pd=384.6 ps=384.6  $ same as xin_p
+xin_p mid_p g_p s_p vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=48 ad=26.88 as=33.6 pd=205.44 ps=256.8  $ 0.6 mA at gm/id near 17, l=0.15 has the lowest channel noise
+xin_n mid_n g_n s_n vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=48 ad=26.88 as=33.6 pd=205.44 ps=256.8  $ same as xin_p
 
 * cascodes
-xcas_p d_p cascode mid_p vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=13.9 as=13.9 pd=96.6 ps=96.6  $ a quarter of xin_p, small mid-node capacitance
-xcas_n d_n cascode mid_n vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=13.9 as=13.9 pd=96.6 ps=96.6  $ same as xcas_p
+xcas_p d_p cascode mid_p vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.72 as=8.96 pd=51.36 ps=68.48  $ a quarter of xin_p, small mid-node capacitance
+xcas_n d_n cascode mid_n vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.72 as=8.96 pd=51.36 ps=68.48  $ same as xcas_p
 
 * bias replica
 * The replica is a twelfth of one half, with its cascode gate on the same line as xcas_p, so replica_mid
 * sits at the Vds of mid_p. The mirror ratio then no longer follows vdd through DIBL of the short devices.
-xreplica_in replica_mid bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ 1:12 with xin_p, same finger
-xreplica_cascode bias cascode replica_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:12 with xcas_p, same finger
+xreplica_in replica_mid bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.24 as=3.36 pd=17.12 ps=25.68  $ 1:12 with xin_p, same finger
+xreplica_cascode bias cascode replica_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.12 as=1.12 pd=8.56 ps=8.56  $ 1:12 with xcas_p, same finger
 
 * tank capacitors, gate on the drain, channel at vss
 * these sit at vds=0 in inversion, so leave them out of any saturation margin check.
-xtank_p vss d_p vss vss sky130_fd_pr__nfet_01v8 w=29 l=1 nf=4 ad=8.41 as=8.41 pd=58.6 ps=58.6  $ about 240 fF, centres the tank at 2.44 GHz and moves under 1% over corners
-xtank_n vss d_n vss vss sky130_fd_pr__nfet_01v8 w=29 l=1 nf=4 ad=8.41 as=8.41 pd=58.6 ps=58.6  $ same as xtank_p
+xtank_p vss d_p vss vss sky130_fd_pr__nfet_01v8 w=29 l=1 nf=4 ad=4.06 as=6.09 pd=30.12 ps=45.18  $ about 240 fF, centres the tank at 2.44 GHz and moves under 1% over corners
+xtank_n vss d_n vss vss sky130_fd_pr__nfet_01v8 w=29 l=1 nf=4 ad=4.06 as=6.09 pd=30.12 ps=45.18  $ same as xtank_p
 
 .ends lna_core
