@@ -19,9 +19,9 @@ rlo_n lo_n 0 50
 .include if_loads.inc
 
 .control
-save all @m.xdut.xlna.xcore.xin_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlna.xcore.xin_n.msky130_fd_pr__nfet_01v8[id]
+* the input pair's current, read in the source spirals because the drawn core's devices are renamed
 op
-let lna_current_ma = (@m.xdut.xlna.xcore.xin_p.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xlna.xcore.xin_n.msky130_fd_pr__nfet_01v8[id]) * 1e3
+let lna_current_ma = (l.xdut.xlna.xls_p.l1#branch + l.xdut.xlna.xls_n.l1#branch) * 1e3
 print lna_current_ma
 
 ac lin 161 2.0g 2.8g

@@ -33,7 +33,7 @@ xsense_in_n lna_mid_n lna_g_n lna_s_n 0 sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=
 xsense_cas_p lna_d_p lna_cascode lna_mid_p 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=13.9 as=13.9 pd=96.6 ps=96.6
 xsense_cas_n lna_d_n lna_cascode lna_mid_n 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=13.9 as=13.9 pd=96.6 ps=96.6
 xsense_replica_in lna_replica lna_gate 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xsense_replica_cascode lna_gate lna_cascode lna_replica 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsense_replica_cascode lna_gate lna_cascode lna_replica 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.24 as=2.24 pd=17.12 ps=17.12
 
 * mixer_core devices
 xsense_gm_p mix_tail_p mix_g_p mix_s_p 0 sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=10 ad=11.6 as=11.6 pd=80.6 ps=80.6

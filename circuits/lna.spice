@@ -45,16 +45,6 @@ xrd_n vdd out_n vss sky130_fd_pr__res_high_po w=1.41 l=5.5
 
 xcore g_p g_n s_p s_n out_p out_n gate_bias cascode_bias vdd vss lna_core
 
-* wiring inside lna_core
-cw_in_g_p g_p vss 5f
-cw_in_g_n g_n vss 5f
-cw_in_s_p s_p vss 5f
-cw_in_s_n s_n vss 5f
-cw_in_d_p out_p vss 5f
-cw_in_d_n out_n vss 5f
-cw_in_gate_bias gate_bias vss 3f
-cw_in_cascode cascode_bias vss 3f
-
 * mim bottom plates
 * The kit's mim model has no bottom plate. Each load is metal3 over substrate by the kit's magic extraction
 * rules (12.37 aF/um2 and 40.99 aF/um) over the plate with 0.14 um of metal3 round the capacitor. Bottom

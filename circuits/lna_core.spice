@@ -11,13 +11,13 @@ xcas_n d_n cascode mid_n vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.72 a
 
 * bias replica
 * The replica is a twelfth of one half, with its cascode gate on the same line as xcas_p, so replica_mid
-* sits at the Vds of mid_p. The mirror ratio then no longer follows vdd through DIBL of the short devices.
+* sits near the Vds of mid_p. The mirror ratio then no longer follows vdd through DIBL of the short devices.
 xreplica_in replica_mid bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.24 as=3.36 pd=17.12 ps=25.68  $ 1:12 with xin_p, same finger
-xreplica_cascode bias cascode replica_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.12 as=1.12 pd=8.56 ps=8.56  $ 1:12 with xcas_p, same finger
+xreplica_cascode bias cascode replica_mid vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.24 as=2.24 pd=17.12 ps=17.12  $ three fingers of xcas_p at a third of its density, so its lower vgs offsets the main cascodes' dibl at 1.4 V more vds
 
 * tank capacitors, gate on the drain, channel at vss
 * these sit at vds=0 in inversion, so leave them out of any saturation margin check.
-xtank_p vss d_p vss vss sky130_fd_pr__nfet_01v8 w=29 l=1 nf=4 ad=4.06 as=6.09 pd=30.12 ps=45.18  $ about 240 fF, centres the tank at 2.44 GHz and moves under 1% over corners
-xtank_n vss d_n vss vss sky130_fd_pr__nfet_01v8 w=29 l=1 nf=4 ad=4.06 as=6.09 pd=30.12 ps=45.18  $ same as xtank_p
+xtank_p vss d_p vss vss sky130_fd_pr__nfet_01v8 w=51.7 l=0.5 nf=22 ad=7.238 as=7.896 pd=57.86 ps=63.12  $ about 220 fF, centres the tank at 2.44 GHz on the extracted core and moves under 1% over corners, l=0.5 and short fingers keep its series resistance near 4 ohms
+xtank_n vss d_n vss vss sky130_fd_pr__nfet_01v8 w=51.7 l=0.5 nf=22 ad=7.238 as=7.896 pd=57.86 ps=63.12  $ same as xtank_p
 
 .ends lna_core

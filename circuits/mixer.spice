@@ -52,16 +52,6 @@ xdecouple_lo lo_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
 
 xcore g_p g_n s_p s_n lo_gate_p lo_gate_n out_p out_n vss mixer_core
 
-* wiring inside mixer_core
-cw_in_g_p g_p vss 3f
-cw_in_g_n g_n vss 3f
-cw_in_s_p s_p vss 5f
-cw_in_s_n s_n vss 5f
-cw_in_lo_p lo_gate_p vss 5f
-cw_in_lo_n lo_gate_n vss 5f
-cw_in_out_p out_p vss 5f
-cw_in_out_n out_n vss 5f
-
 * mim bottom plates
 * Metal3 over substrate by the kit's magic extraction rules (12.37 aF/um2 and 40.99 aF/um), plate plus
 * 0.14 um. The bypass and decoupling plates sit on vdd or vss and need none.

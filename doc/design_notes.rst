@@ -1,18 +1,28 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the chain, with its cause and the fix. Figures come from
-the schematic (no block is drawn yet) and name the testbench and corner that gave them.
+Each entry is a design failure met while building the chain, with its cause and the fix. Every figure names
+the testbench and corner that gave it and says whether it comes from the schematic or the extracted cores
+(``lna_core``, ``mixer_core`` and ``trim_mirror`` are drawn). Entries are kept in the order they were met, so an
+early figure describes the circuit of its time.
 
 Deviations from the block table
 -------------------------------
 
-``mixer_core`` has a ``bias`` port between ``out_n`` and ``vss``. The two current sinks of the transconductor
-need a gate bias, and the block table gives the core no net for it.
+``lna_core`` has a ``cascode`` port after ``bias``. The fixed part of the trim current enters at the cascode
+gate line, and a res_high_po in ``lna`` drops it to the input gate line (``bias``), so the parent needs both
+nets. The ``vdd`` port is kept for the block table, although nothing inside the cell uses it. It is drawn as a
+labelled piece of metal1 so that LVS finds the port.
 
-``lna_core`` has a ``cascode`` port after ``bias``. The trim current enters at the cascode gate line, and a
-res_high_po in ``lna`` drops it to the input gate line (``bias``), so the parent needs both nets. The ``vdd``
-port is kept for the block table, although nothing inside the cell uses it any more.
+``trim_mirror`` has two outputs, ``ifixed`` (the 19 fixed units) and ``iswitched`` (the code units), in place of
+``iout``, and ``lna`` takes them as ``cascode_bias`` and ``gate_bias`` in place of ``ibias``. Only the fixed
+part passes through the level shift, so the shift does not move with code.
+
+``mixer_core`` holds the transconductor pair and the switching quad only. Its current sinks are res_high_po
+resistors in ``mixer``, so the ``bias`` port that the first cut had is gone.
+
+The reference's ``ib_mixer`` output sinks 20 uA from the mixer's pfet mirror through a cascoded nfet, where it
+used to source 20 uA into an nfet diode of the mixer.
 
 LNA
 ---
@@ -51,7 +61,58 @@ LNA current followed vdd instead of the trim current
 Noise figure rose to 5.3 dB after the bias change
    The input devices' Vds fell from 0.9 to 0.32 V, and the current fell 10%, partly because the spiral model's
    loss resistor also drops DC. The replica ratio is 1:12 with Vds near 0.4 V, and Ls is back at 3.5 nH, which
-   gives 4.90 dB at tt (``noise``). The 4.5 dB target at typical is missed.
+   gave 5.11 dB at tt in the whole sign-off run of that circuit (``noise``, schematic), against a 4.5 dB target.
+
+Noise figure of 6.9 dB at slow process and 85 C
+   Constant-gm bias holds gm over temperature, so F - 1 of the LNA grows with absolute temperature, and at
+   slow process the resistor and capacitor corners lower Re(Zin) as well. At ss_cold with 85 C, 1.62 V and code 8
+   the figure was 6.94 dB (``noise``, schematic). A per-device ``.noise`` breakdown there gave the input pair 45%
+   of the output noise, the cascodes 20%, the mixer's transconductors and current sinks 11% (through Cc and
+   their gate-source capacitance), the tank spirals 10% and the tank resistors 7%. Four attempts were made at
+   that point, on the schematic:
+
+   1. Resistor sinks in the mixer, each a fifteenth of the replica's level resistor, inject about a quarter of a
+      MOS sink's noise: 6.96 to 6.77 dB.
+   2. 25% more LNA current and Ls of 3.0 nH: 5.98 dB at 4.59 mW. A sweep of the source impedance at the pins
+      put the least noise figure of that circuit at 5.6 dB near 55 ohms differential, so no re-match could
+      reach 5.5 dB. 2.1 mA in the LNA reached 5.5 dB at 5.46 mW.
+   3. Cascode widths of 24 and 96 um and input widths of 144 to 384 um at the same current moved the figure
+      by less than 0.1 dB, or made it worse.
+   4. The bond wire alone left the input loop resonating on Ct of about 0.66 pF, so the input ran at an
+      effective fT (gm over Ct) near 3 GHz. A 5 nH gate spiral (Q of 8) in series with the bond wire lets Ct
+      fall to about 0.4 pF, with Cex of 0.2 pF and Ls of 2.7 nH, at the first current. Its loss costs about 0.15
+      in F - 1, and the smaller Ct saves about 1.2. This gave 5.08 dB at 1.62 V and 5.00 dB at 1.98 V, 3.78 dB at
+      tt, and 3.94 mW (``noise`` and ``power``, schematic), and S11 of -14.8 dB or better at every code and
+      corner. The fourth attempt is the design.
+
+Bias replica's cascode out of saturation at high codes
+   The whole trim current dropped across the level-shift resistor, so the shift grew 26% from code 8 to code 15
+   while the cascode's Vgs grew a few percent. At ff_hot the replica cascode kept -21 mV at code 15 and 1.98 V.
+   A diode-connected LVT device as the shift tracks Vgs, but it needs 0.75 V at ss_cold and would leave the
+   trim units 0.12 V. Only the 19 fixed units now pass through the shift (11.6 kohm), and the switched units
+   join the gate line below it, so the shift holds over code. The least replica cascode margin is 117 mV over
+   ten samples at ff_hot, code 0, 1.98 V (``saturation``, schematic).
+
+Replica ratio 12.4 to 13.6 against 12
+   The main cascodes sit at about 1.4 V of Vds and the replica cascode at about 0.25 V, so DIBL of the L = 0.15
+   cascode put mid_p 29 to 64 mV above replica_mid, and the input pair drew 12.4 to 13.6 times the replica's
+   current (``lna_core``, extracted). Cascodes of L = 0.25 met the 3% row but cost 0.47 dB of noise figure at
+   slow and 85 C. The replica cascode is now three of the main cascode's fingers at a third of its current
+   density, and its lower Vgs offsets the DIBL: 0.3 to 2.0% over the three corners at codes 0 and 15
+   (``lna_core``, schematic).
+
+Tank capacitor series resistance
+   The kit's model carries no gate resistance (rgatemod = 0) and no channel resistance, so no simulation shows
+   the tank capacitor's loss. By hand, the first drawing (L = 1, four 7.25 um fingers) had about 13 ohms of poly
+   and 8 ohms of channel in series with 240 fF, a Q near 13, which would cost about 1.4 dB on a 630 ohm tank.
+   The capacitor is now 24 fingers of 2.4 um at L = 0.5, contacted at both ends.
+
+Tank moved with the bottom plates and the extracted load
+   The MIM bottom plates (estimated from the kit's metal3-to-substrate extraction rules, 12.37 aF/um2 and
+   40.99 aF/um) would have put 55 fF on each gate through the 7 pF DC block, 14% of Ct, and 16 fF on each mixer
+   gate through Cc. Each large MIM's metal3 plate now faces the node that can bear it (the pad side of Cdc, the
+   tank side of Cc, the pin side of the LO capacitors, vdd for the mixer's load bypass), and the tank and the
+   input were re-centred with those loads in place.
 
 Mixer and IF buffer
 -------------------
@@ -73,7 +134,7 @@ Replica stack current moved 15% over mismatch samples
    L = 1 PMOS bring it to about 8%.
 
 IF buffer drew 0.51 mA
-   The 10 kohm loads to ground take 80 uA a side on top of the sinks. The sinks were cut from 160 to 100 uA.
+   The 10 kohm loads to ground take 80 uA a side on top of the sinks. The sinks were cut from 160 to 140 uA.
 
 Mixer and buffer gain moved 1 dB over corners and supply
    Once the LNA held its gain, the mixer-plus-buffer part of the chain ran from -3.34 dB (ss, 1.98 V) to
@@ -100,6 +161,19 @@ Notes for the layout
    Cc about 1.8 pF) carries an estimated 12 to 50 fF from its bottom plate to substrate that no run includes yet.
    Each MIM's metal3 plate should face the node that can least afford the load (the tank side for Cc).
 
+Noise from the mixer's current sinks
+   The MOS current sinks' noise reached the LNA tank through the transconductors' gate-source capacitance and
+   Cc, 5% of the LNA's output noise at slow and 85 C. The sinks are res_high_po resistors, each a fifteenth of
+   the replica's level resistor, so the transconductor carries fifteen times the replica's current and the
+   sinks inject 0.8%. The degeneration is 2.55 kohm, about 840 ohms a side with the sinks, which brings the
+   chain back near 19.5 dB, and the gate-source MIM that cancels the source junctions is 54 fF.
+
+Mixer current rose 5% from 1.62 to 1.98 V
+   The mixer's bias entered through an nfet diode and an L = 0.5 copy, whose drain followed vdd. Even at L = 2
+   that copy rose 3%. The reference now sinks the 20 uA straight from the mixer's pfet mirror through a
+   cascoded nfet, and the pfet mirror is L = 3. The transconductor current rises 1.4% from 1.62 to 1.98 V (a scratch
+   operating-point deck of the frontend, tt, schematic).
+
 Reference and trim mirror
 -------------------------
 
@@ -110,7 +184,30 @@ Start-up pull-up in a model bin with negative Pclm
 
 Trim output sigma of 5.8%
    The first sizing (nfet L = 1, pfet L = 2) was too small for matching. The core is nfet W = 20, L = 2 with pfet
-   W = 32, L = 4, and the output sigma is 2.6% (``reference_dc``, 10 samples at tt).
+   W = 32, L = 4. The output sigma was 3.0% before the cascodes and is 2.5% with them (``reference_dc``, 10
+   samples at tt, schematic).
+
+Reference outputs rose 4.5 to 11% with the supply
+   The drains of xm2 and of the trim output followed vdd, and channel-length modulation of the L = 2 nfets raised
+   the outputs from 1.62 to 1.98 V by 4.5% (mixer and buffer) and 8.1% (trim) at tt, and by 5.9% and 10.8% at
+   ss_cold (``reference_dc``, schematic). A pfet cascode does not fit at 1.62 V, because xm4 alone takes 1.3 V at
+   ss_cold. LVT nfet cascodes now hold the drains of xm1, xm2 and the nfet outputs at 0.16 to 0.23 V. Their gate
+   line sits 75 to 115 mV above vn on a res_high_po of 1.75 R in the xm3 branch, so no bias branch is added and
+   the lift is largest where Vdsat is (fast, hot). The outputs rise 0.6 to 0.8% (table below).
+
+Trim ratio 1.5% off at ss_cold
+   The input diode sits at its Vsg, about 1.2 V at ss_cold, while the fixed units sit at 0.4 to 0.55 V of Vsd on
+   the cascode line, and channel-length modulation of the L = 2 units made the output over the input 1.52% low
+   at ss_cold, code 0 (``trim_mirror``, extracted). Folding each unit into two 4 um fingers made it 1.84%. The
+   units are single 8 um fingers at L = 4, which gives 0.89% (``trim_mirror``, extracted) and halves the trim
+   mirror's share of the supply term.
+
+Supply term of 0.3 dB after the reference was mended
+   With ideal bias currents in place of the reference, the chain still rose 0.40 dB from 1.62 to 1.98 V (tt,
+   code 8, schematic). Holding one block's supply at 1.8 V in turn put about 0.21 dB in the mixer and 0.15 dB in
+   the LNA. The mixer's bias path was mended (above), and the IF buffer's sinks are L = 2. The LNA's own part
+   comes from the main cascodes' drains at vdd, whose DIBL moves the input devices' Vds, and its current still
+   rises about 2% over the supply range.
 
 Trim procedure
 --------------
@@ -130,6 +227,12 @@ Trimmed spread wider than the untrimmed spread
    untrimmed (whole ``signoff run``). At ss_cold and ff_hot the code still moves the wrong way (codes 12 and 5),
    because there the pin error does not come from gm alone.
 
+Process corners trimmed the right way after the input change
+   With the gate spiral the pin error moves less over the corners and the pin-referred gain follows gm more,
+   so the same procedure now moves ss_cold to code 13 and ff_hot to code 4. The corners' trimmed gain spans
+   19.35 to 20.07 dB against 18.81 to 20.42 dB untrimmed over the four supply and temperature points (``trim``,
+   schematic, before the layout). The map from the model's corners and samples is still to replace the table.
+
 Testbenches
 -----------
 
@@ -139,6 +242,29 @@ Start-up window run at 0 V
 
 Scratch runs disagreed with ``signoff sim`` by 3 to 13%
    signoff's start-up file sets ``ngbehavior=hsa``. Every plain ngspice run of a block must set it too.
+
+Saturation margins unreadable on the extracted cores
+   An extracted netlist renames its devices, so ``@m`` probes into a drawn cell fail. Each LNA and mixer device
+   now has a sense device in the testbench (``benches/sense_devices.inc``) of the same size, whose terminals are
+   copied by voltage-controlled sources from labelled nets (mid_p, mid_n and replica_mid of ``lna_core``,
+   tail_p and tail_n of ``mixer_core``), and its own Vdsat is read. On the schematic the sense devices gave the
+   real devices' margins to 0.01 mV (``saturation``, ss_cold). Under mismatch each sense device draws its own
+   offset, which moves its Vdsat by a few millivolts.
+
+Stability minimum never inside the sweep
+   Swept to 10 GHz, mu was still falling. Above its last gain, near 2.5 to 6 GHz, the LNA two-port is passive
+   and mu equals 1/|S22|, which creeps towards 1 from above as the output becomes a lossless capacitor, so the
+   least value lies at the top of any sweep (1.0026 at 10 THz in a scratch run). The testbench sweeps a
+   four-port to 100 GHz and forms the 100 ohm differential and 25 ohm common-mode two-ports. A least value at
+   the last point is accepted only where the two-port is passive over the top decade, since a passive two-port
+   cannot have mu below 1, and anything else fails the measurement.
+
+Noise figure of the trimmed part
+   The trim testbench runs the LNA's ``.noise`` at the picked code at each of its four supply and temperature
+   points, in the same ngspice process. Its source resistors are the chain testbench's, at the run's
+   temperature, so the figure is taken as 1 + (N - Ns) T / (Ns T0), with N the output noise and Ns the
+   source resistors' part of it. At tt, 85 C and 1.62 V both testbenches gave 4.371 dB (``trim`` and ``noise``,
+   schematic).
 
 Measurements
 ------------

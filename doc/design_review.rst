@@ -132,3 +132,70 @@ simulation that shows it.
      - Parents keep two sets of wire loads: ``cw_in_*`` for wiring inside a leaf cell that will be drawn, and
        ``cw_route_*`` for wiring between cells and passives. Only the first goes when a cell is drawn.
      - ``circuits/lna.spice``, ``circuits/mixer.spice``, ``circuits/frontend.spice``
+
+Third review
+------------
+
+These cases were run at the crossings and trim codes that the signed-off rows of the schematic chain did not
+reach. Each was mended at its cause and kept as a row of the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - LNA noise figure at slow process and 85 C was 6.94 dB at 1.62 V and code 8, 8.22 dB at code 0, and 5.74
+       dB at typical, 85 C. Constant-gm bias holds gm, so F - 1 grows with absolute temperature, and the locked
+       row runs slow process only when cold.
+     - serious
+     - A 5 nH gate spiral in series with the bond wire lets Ct fall from 0.66 to about 0.4 pF, with Cex of
+       0.2 pF and Ls of 2.7 nH, and the mixer's current sinks became resistors, which inject less noise back
+       into the tank. The design notes give the attempts and the figures.
+     - ``noise_figure_hot`` (slow and typical, 85 C, both supplies), ``noise_figure_trimmed`` and
+       ``noise_figure_trimmed_mismatch`` (the trimmed part at its own code, 1.62 and 1.98 V by -40 and 85 C)
+   * - 16
+     - The trim moved the process corners the wrong way (slow to code 12, fast to code 5), because at a corner
+       the reading's pin error moved while the pin-referred gain barely did.
+     - serious
+     - With the gate spiral the pin error moves less over corners and the gain follows gm more, so the present
+       procedure now moves slow up and fast down. The map from the model's corners and samples is still to
+       replace the typical table.
+     - ``trim`` at every corner and sample, the goal ``trim_spread_gain_db``; the model's map is on
+       ``signoff/pending`` as ``trim_from_model``
+   * - 17
+     - The bias replica's cascode left saturation at fast process and 85 C at high codes (24 mV at code 15 and
+       1.62 V, -21 mV at 1.98 V), because the whole trim current dropped across the level-shift resistor.
+     - serious
+     - Only the 19 fixed units of the trim mirror pass through the level shift, and the switched units join
+       the gate line below it, so the shift no longer moves with code.
+     - ``saturation_codes_slow_cold`` (codes 0 and 15, ten samples) and ``saturation_codes_fast_hot``
+       (codes 0 and 15, 1.62 V), from the ``saturation`` testbench
+   * - 18
+     - The tank peaked at 2.395 GHz at typical and 2.37 GHz at slow, so 10% more tank capacitance cost 0.8 to
+       1.1 dB at the 2.40 GHz tone.
+     - minor
+     - The tank is centred at 2.44 GHz on the extracted core, with each MIM's metal3 plate and its estimated
+       bottom-plate load on the node that can bear it.
+     - ``tank_centre`` (tank peak from 2.40 to 2.48 GHz at every corner), ``lna_gain`` at 2.40, 2.44 and
+       2.48 GHz in the design notes
+   * - 19
+     - The chain gain rose 0.56 to 0.64 dB from 1.62 to 1.98 V at a fixed code, because the reference's outputs
+       rose 4.5 to 11% with the supply.
+     - minor
+     - LVT cascodes hold the reference's nfet drains, the reference sinks the mixer's bias straight from its
+       pfet mirror, and the mirrors that stay are longer.
+     - ``supply_term`` (typical, code 8, from the ``trim`` testbench), the reference's output current against
+       supply in the design notes
+   * - 20
+     - The stability testbench stopped at 10 GHz, where mu was still falling, and covered only the differential
+       mode.
+     - minor
+     - The testbench measures a four-port from 0.1 to 100 GHz and forms both mode two-ports. Above its last
+       gain the two-port is passive and mu falls towards 1 from above, so the least value always lies at the
+       top of the sweep. It is accepted there only when the two-port is passive over the top decade.
+     - ``stability_codes`` and ``stability_common_mode`` (codes 0, 8 and 15)

@@ -528,18 +528,26 @@ def mixer_core():
 # their centroid in the middle of their row.
 INPUT_ISLANDS = "ABBAABBAABBA"
 CASCODE_ISLANDS = "ABBA"
+REPLICA_CASCODE_FINGERS = 3
 
 # Strips of 0.28 um keep each licon 0.055 um from the gates, the least the
 # rules allow, which keeps the junctions on mid, s and d small.
 LNA_SD = 280
 LNA_FINGER = 4000
 LNA_LENGTH = 150
-TANK_FINGER = 7250
-TANK_LENGTH = 1000
 NEAR_BAR = 320
-TANK_WIDTH = 5 * LNA_SD + 4 * TANK_LENGTH
-TANK_GAP = 700
 TRACKS = (650, 1550, 2450, 3350)
+
+# Tank capacitors. The finger count may move by one or two to centre the
+# tank; the schematic's ad, as, pd and ps then follow it.
+TANK_FINGERS = 22
+TANK_FINGER = 2350
+TANK_LENGTH = 500
+
+# The bar's poly contacts keep 0.19 um from the diffusion, and the near bars
+# keep 0.235 um from the tap on the axis between the tanks.
+TANK_BAR = 460
+TANK_AXIS = 650
 
 
 def alternate(outer, inner, gate_net, count):
@@ -563,48 +571,78 @@ def dummy_tie(sheet, strips, x, y, ring_y):
     wire(sheet, "li1", x, y, x, ring_y, 170)
 
 
-def tank_bar(sheet, gates, y):
-    """Poly bar across the tank's gates, contacted along its whole length."""
-    left, right = gates[0] - TANK_LENGTH // 2, gates[-1] + TANK_LENGTH // 2
-    sheet.box("poly", left, y - 165, right, y + 165)
-    sheet.box("npc", left - 50, y - 185, right + 50, y + 185)
-    cuts(sheet, "licon", left + 50, y - 85, right - 50, y + 85, 170, 170)
-    sheet.box("li1", left, y - 165, right, y + 165)
-    cuts(sheet, "mcon", left + 50, y - 85, right - 50, y + 85, 170, 190)
-    sheet.box("met1", left, y - 145, right, y + 145)
+class Mirrored:
+    """Draws a part mirrored about the line y = axis."""
 
-
-class Turned:
-    """Draws a part through a quarter turn or a transpose, x along y."""
-
-    def __init__(self, sheet, x, y, sign):
-        self.sheet, self.x, self.y, self.sign = sheet, x, y, sign
+    def __init__(self, sheet, axis):
+        self.sheet, self.axis = sheet, axis
 
     def box(self, layer, x1, y1, x2, y2):
-        self.sheet.box(layer, self.x + y1, self.y + self.sign * x1, self.x + y2, self.y + self.sign * x2)
+        self.sheet.box(layer, x1, 2 * self.axis - y1, x2, 2 * self.axis - y2)
 
 
-def tank(sheet, net, ring_x):
-    """MOS tank capacitor between two gate bars, upright about x = 0.
+def tank_width():
+    return (TANK_FINGERS + 1) * LNA_SD + TANK_FINGERS * TANK_LENGTH
 
-    The vss strips are joined across the middle and taken out towards ring_x.
-    Returns the centres of the two gate bars.
-    """
-    nets = alternate("vss", "vss", net, 4)
-    strips, gates = finger_row(sheet, -TANK_WIDTH // 2, 0, TANK_FINGER, TANK_LENGTH, [nets], LNA_SD)
-    implant(sheet, "nsdm", -TANK_WIDTH // 2, 0, TANK_WIDTH // 2, TANK_FINGER)
-    places = [x for x, _ in gates]
-    bars = (-NEAR_BAR, TANK_FINGER + NEAR_BAR)
+
+def tank_far_bar(axis):
+    return axis - TANK_AXIS - 2 * TANK_BAR - TANK_FINGER
+
+
+def tank_bar(sheet, gates, y):
+    """Poly bar across the tank's gates, with two rows of contacts on every gate and gap."""
+    half = TANK_LENGTH // 2
+    left, right = gates[0] - half, gates[-1] + half
+    places = sorted(gates + [(a + b) // 2 for a, b in zip(gates, gates[1:])])
+    sheet.box("poly", left, y - 305, right, y + 305)
+    sheet.box("npc", places[0] - 185, y - 355, places[-1] + 185, y + 355)
+    sheet.box("li1", left, y - 255, right, y + 255)
     for x in places:
-        gate(sheet, x, TANK_LENGTH, bars[0], bars[1])
-    for y in bars:
-        tank_bar(sheet, places, y)
-    middle = TANK_FINGER // 2
-    for x, _ in strips:
-        mcon(sheet, x, middle)
-    ends = [x for x, _ in strips] + [ring_x]
-    wire(sheet, "met1", min(ends) - 115, middle, max(ends) + 115, middle, 290)
-    return bars
+        for row in (y - 170, y + 170):
+            sheet.box("licon", x - 85, row - 85, x + 85, row + 85)
+        sheet.box("mcon", x - 85, y - 85, x + 85, y + 85)
+
+
+def tank(sheet, left, axis, ring_right):
+    """MOS tank capacitor below the axis, its fingers upright between two gate bars.
+
+    The bars and a met1 riser at each end of the tank form a ring of met1. The
+    vss strips are joined by a met1 plate under a met2 plate, which leaves
+    over the right riser for the ring. Returns the left riser's centre.
+    """
+    far = tank_far_bar(axis)
+    low = far + TANK_BAR
+    high = low + TANK_FINGER
+    near = high + TANK_BAR
+    strips, gates = fingers(sheet, left, low, TANK_FINGER, TANK_LENGTH, TANK_FINGERS, LNA_SD)
+    right = strips[-1] + LNA_SD // 2
+    implant(sheet, "nsdm", left, low, right, high)
+    for x in gates:
+        gate(sheet, x, TANK_LENGTH, far, near)
+    for y in (far, near):
+        tank_bar(sheet, gates, y)
+
+    # gate ring, the bars 0.1 um wider on their outer side
+    risers = left - 400, right + 400
+    bottom, ceiling = far - 260, near + 260
+    sheet.box("met1", risers[0] - 250, bottom, risers[1] + 250, far + 160)
+    sheet.box("met1", risers[0] - 250, near - 160, risers[1] + 250, ceiling)
+    for x in risers:
+        sheet.box("met1", x - 250, bottom, x + 250, ceiling)
+
+    # Vss plates, taken down to the ring through a via array three wide,
+    # because the tank's current returns this way.
+    plate_low, plate_high = low + 20, high - 20
+    sheet.box("met1", left, plate_low, right, plate_high)
+    sheet.box("met2", left, plate_low, ring_right - 20, plate_high)
+    for x in strips:
+        for y in range(low + 300, high - 299, 600):
+            sheet.box("via", x - 75, y - 75, x + 75, y + 75)
+    sheet.box("met1", ring_right - 1000, plate_low, ring_right, plate_high)
+    for x in (ring_right - 840, ring_right - 500, ring_right - 160):
+        for y in range(plate_low + 180, plate_high - 179, 340):
+            sheet.box("via", x - 75, y - 75, x + 75, y + 75)
+    return risers[0]
 
 
 def check_mirrored(pattern):
@@ -617,15 +655,17 @@ def lna_core():
         check_mirrored(pattern)
     sheet = Sheet("lna_core")
     top = LNA_FINGER
+    axis = top // 2
 
-    # One row: input pair, replica input under its cascode, cascode pair, with
-    # a dummy at each end of every matched group.
+    # One row: input pair, replica input beside its cascode, cascode pair,
+    # with a dummy at each end of every matched group.
     dummy = ["vss", "dummy", "vss"]
     islands = [dummy]
     for letter in INPUT_ISLANDS:
         half = "p" if letter == "A" else "n"
         islands.append(alternate("s_" + half, "mid_" + half, "g_" + half, 8))
-    islands += [dummy, alternate("vss", "replica_mid", "bias", 4), ["replica_mid", "replica_gate", "bias"], dummy]
+    islands += [dummy, alternate("vss", "replica_mid", "bias", 4),
+                alternate("replica_mid", "bias", "replica_gate", REPLICA_CASCODE_FINGERS), dummy]
     for letter in CASCODE_ISLANDS:
         half = "p" if letter == "A" else "n"
         islands.append(alternate("mid_" + half, "d_" + half, "cascode_" + half, 6))
@@ -634,18 +674,19 @@ def lna_core():
     row_right = strips[-1][0] + LNA_SD // 2
     implant(sheet, "nsdm", 0, 0, row_right, top)
 
-    # Tanks lie on their side beyond the cascodes, mirrored about the row's
-    # axis. Their 7.25 um gates are contacted along a bar at both ends,
-    # because the poly in series with the capacitor sets the tank's loss.
-    ring_low = -TANK_WIDTH + top // 2 - TANK_GAP // 2 - 1000
-    ring_high = top - ring_low
+    # Tanks beyond the cascodes, the n tank the p tank's mirror image about
+    # the row's axis, with a grounded tap between their near bars. Every
+    # finger is contacted at both ends, because the poly in series with the
+    # capacitor sets the tank's loss.
     join = row_right + 700
-    tank_x = join + 800
-    tank_p = Turned(sheet, tank_x, (top - TANK_GAP - TANK_WIDTH) // 2, 1)
-    tank_n = Turned(sheet, tank_x, (top + TANK_GAP + TANK_WIDTH) // 2, -1)
-    tank_p_bars = tank(tank_p, "d_p", ring_low + 145 - tank_p.y)
-    tank(tank_n, "d_n", tank_n.y - ring_high + 145)
-    ring_left, ring_right = -1500, tank_x + tank_p_bars[1] + 1300
+    tank_left = join + 1100
+    ring_right = tank_left + tank_width() + 1800
+    ring_low = tank_far_bar(axis) - 830
+    ring_high = top - ring_low
+    ring_left = -1500
+    for part in (sheet, Mirrored(sheet, axis)):
+        riser = tank(part, tank_left, axis, ring_right)
+    tap_strip(sheet, tank_left, axis - 145, ring_right - 145, axis + 145, "psdm")
 
     # Each half has its gate bar on its own side of the row, so g_p and g_n
     # never run side by side. The replica's input is reached from below and
@@ -664,19 +705,20 @@ def lna_core():
             pair = [s for s, _ in strips if abs(s - x) < LNA_SD]
             dummy_tie(sheet, pair, x, -NEAR_BAR, ring_low + 145)
 
-    # replica sources up to the ring, mid strips joined in met1, cascode drain
-    # down to the bias bar
+    # replica sources up to the ring, mid strips joined in met1, cascode
+    # drains down to the bias bar
     replica = [(x, name) for x, name in strips if bars["bias"][0] - 500 < x < bars["replica_gate"][1] + 500]
     mids = [x for x, name in replica if name == "replica_mid"]
-    drain = next(x for x, name in replica if name == "bias")
+    drains = [x for x, name in replica if name == "bias"]
     for x in (x for x, name in replica if name == "vss"):
         wire(sheet, "li1", x, top - 20, x, ring_high - 145, 170)
     for x in mids:
         mcon(sheet, x, TRACKS[0])
     wire(sheet, "met1", mids[0], TRACKS[0], mids[-1], TRACKS[0], 230)
-    mcon(sheet, drain, 300)
-    wire(sheet, "met1", drain, 300, drain, -NEAR_BAR, 230)
-    wire(sheet, "met1", bars["bias"][1], -NEAR_BAR, drain + 115, -NEAR_BAR, 290)
+    for x in drains:
+        mcon(sheet, x, 200)
+        wire(sheet, "met1", x, 200, x, -NEAR_BAR, 230)
+    wire(sheet, "met1", bars["bias"][1], -NEAR_BAR, drains[-1] + 115, -NEAR_BAR, 290)
 
     # Met2 lines over the row: sources over the input pair, drains over the
     # cascodes and the mid lines along both, p below the axis and n above.
@@ -684,31 +726,38 @@ def lna_core():
             "d_p": TRACKS[0], "d_n": TRACKS[3]}
     lines(sheet, strips, nets)
 
-    # drains on to both gate bars of their tank
-    for net, y in (("d_p", TRACKS[0]), ("d_n", TRACKS[3])):
+    # drain lines down on to their tank's left riser
+    for net in ("d_p", "d_n"):
         last = max(x for x, name in strips if name == net)
-        wire(sheet, "met2", last, y, tank_x + tank_p_bars[1] + 160, y, 320)
-        for bar in tank_p_bars:
-            via1(sheet, tank_x + bar, y)
+        y = nets[net]
+        wire(sheet, "met2", last, y, riser, y, 320)
+        sheet.box("met2", riser - 160, y - 330, riser + 160, y + 330)
+        for step in (-170, 170):
+            via1(sheet, riser, y + step)
 
     # substrate ring
     tap_ring(sheet, ring_left, ring_low, ring_right, ring_high, "p")
 
-    # port and probe labels
+    # Port and probe labels. The tank's circulating current is Q times the
+    # signal, so d_p and d_n are labelled on the far bars and vss where the
+    # tanks' plates meet the ring, for the parent to reach them there.
     def first(net):
         return next(x for x, name in strips if name == net)
     sheet.label("g_p", bars["g_p"][0], -NEAR_BAR)
     sheet.label("g_n", bars["g_n"][0], top + NEAR_BAR)
     sheet.label("bias", bars["bias"][0], -NEAR_BAR)
-    sheet.label("cascode", join, top // 2)
+    sheet.label("cascode", join, axis)
     sheet.label("replica_mid", mids[0], TRACKS[0])
-    for net, y in nets.items():
-        sheet.label(net, first(net), y)
-    sheet.label("vss", (ring_left + ring_right) // 2, ring_low + 145)
+    for net in ("s_p", "mid_p", "mid_n", "s_n"):
+        sheet.label(net, first(net), nets[net])
+    middle = tank_left + tank_width() // 2
+    sheet.label("d_p", middle, tank_far_bar(axis))
+    sheet.label("d_n", middle, top - tank_far_bar(axis))
+    sheet.label("vss", ring_right - 145, axis)
 
     # Nothing inside uses vdd, but LVS wants every port on a drawn shape, so
     # its label sits on a lone square of met1 where the parent can reach it.
-    spare = -750, top // 2
+    spare = -750, axis
     sheet.box("met1", spare[0] - 145, spare[1] - 145, spare[0] + 145, spare[1] + 145)
     sheet.label("vdd", *spare)
     return sheet

@@ -34,7 +34,7 @@ def main():
     shift = {code: lna[code]["gain_db"] - lna[MID_CODE]["gain_db"] for code in CODES}
     chain = figures("chain")[None]["gain_db"]
     table = {
-        "generated_by": "scripts/make_trim_table.py: lna_gain (AC, every code) and chain (transient, code 8), typical corner, schematic",
+        "generated_by": "scripts/make_trim_table.py: lna_gain (AC, every code) and chain (transient, code 8), typical corner, drawn cores extracted",
         "gain_db": {str(code): round(chain + shift[code], 4) for code in CODES},
         "pin_error_db": {str(code): round(lna[code]["pin_error_db"], 4) for code in CODES},
     }
