@@ -53,7 +53,7 @@ class Chain:
         self.runs += 1
         waveform = self.folder / f"trim_{self.runs}.txt"
         for command in (f"alterparam code={code}", f"alterparam vdd={vdd}", "reset", f"option temp={temp}",
-                        "tran 4p 150n 0 4p", "let rf = v(rf_p) - v(rf_n)", "let if = v(if_p) - v(if_n)",
+                        "tran 8p 150n 0 8p", "let rf = v(rf_p) - v(rf_n)", "let if = v(if_p) - v(if_n)",
                         f"wrdata {waveform} rf if", "destroy all"):
             self.spice.command(command)
         gain, _, if_amplitude = conversion_gain(waveform)
