@@ -207,7 +207,15 @@ Supply term of 0.3 dB after the reference was mended
    code 8, schematic). Holding one block's supply at 1.8 V in turn put about 0.21 dB in the mixer and 0.15 dB in
    the LNA. The mixer's bias path was mended (above), and the IF buffer's sinks are L = 2. The LNA's own part
    comes from the main cascodes' drains at vdd, whose DIBL moves the input devices' Vds, and its current still
-   rises about 2% over the supply range.
+   rises 2.4% over the supply range. In the whole sign-off run on the extracted cores the term is 0.310 dB
+   against the 0.3 dB goal (``trim``, tt), so the row stays open with four attempts recorded:
+
+   1. LVT cascodes in the reference: 0.76 to 0.44 dB (``chain``, tt, 27 C, schematic).
+   2. The reference sinks the mixer's bias straight from an L = 3 pfet mirror: 0.29 dB (same run).
+   3. IF buffer sinks at L = 2 and trim units at L = 4: 0.278 dB at -40 C (schematic), 0.310 dB extracted.
+   4. Main and replica cascodes at L = 0.18 brought the LNA's part from 0.16 to 0.10 dB (``lna_gain``,
+      schematic), but cost 0.12 dB of noise figure at slow and 85 C, and no replica width then held the
+      replica ratio within 3% at both ss_cold and ff_hot (3.9% at ff_hot, code 15). It was not taken.
 
 Trim procedure
 --------------
@@ -231,7 +239,9 @@ Process corners trimmed the right way after the input change
    With the gate spiral the pin error moves less over the corners and the pin-referred gain follows gm more,
    so the same procedure now moves ss_cold to code 13 and ff_hot to code 4. The corners' trimmed gain spans
    19.35 to 20.07 dB against 18.81 to 20.42 dB untrimmed over the four supply and temperature points (``trim``,
-   schematic, before the layout). The map from the model's corners and samples is still to replace the table.
+   schematic, before the layout). On the extracted cores ss_cold goes to code 11 and ff_hot to code 5, and the
+   trimmed spread over corners and samples is 0.74 dB against 1.77 dB untrimmed (whole ``signoff run``). The
+   map from the model's corners and samples is still to replace the table.
 
 Testbenches
 -----------
@@ -274,12 +284,85 @@ Resistor noise
    value gives a ratio of 1.000 at tt, ss_cold and ff_hot (``resistor_noise``), so the kit's poly resistor makes
    4kTR of noise in ngspice and the noise figures count its noise.
 
+Layout
+------
+
+Trim units folded into two fingers
+   Drawn as two 4 um fingers, each 8 um unit fell in a narrower model bin with more output conductance, and the
+   ratio error at ss_cold, code 0 rose from 1.52% to 1.84% (``trim_mirror``, schematic with nf = 2 and extracted
+   alike). Each unit is one finger on its own diffusion, as in the schematic.
+
+Mixer tail and source wiring near 18 fF a net
+   Metal1 along every source and drain strip coupled each strip to its neighbours, and the first extraction gave
+   18.6 fF on tail_p and 17.5 fF on s_p, with 3.9 fF between g_p and g_n from the metal1 straps of the gate bars.
+   Strips carry metal1 only at their vias, and the transconductor bars are li1 alone: 11.2 fF on the tails,
+   9.2 fF on the sources and 6.0 fF on the gates (``mixer_core``, extracted).
+
+Gate net doubled by contacts at both ends
+   Gate bars on both sides of the input row put 35.3 fF on g_p, 9.6 fF of it to g_n (extracted). One bar a
+   half, on opposite sides of the row, gives 18.4 fF and 1.4 fF, for about 12 ohms of gate resistance a device
+   by hand.
+
+Tank wiring on d_p
+   A metal2 plate joining the tank capacitor's two gate bars put 35.8 fF of wiring on d_p. The bars are joined
+   by metal1 risers at the ends, and the vss strips go up to a metal2 plate, which gives 29.8 fF. The tank was
+   then centred with 22 fingers of 2.35 um (``lna_gain``, extracted, table below).
+
+Unused vdd port shorted to vss in LVS
+   The vdd port of ``lna_core`` needs a label on a drawn shape, and its metal1 square first overlapped the
+   substrate ring. It now sits clear of the ring.
+
+Corner shift depends on the finger split
+   The kit scales each corner's threshold shift with an instance's total width and length, while Magic
+   extracts every finger as its own 4 um device. One nf = 48 device and its 48 fingers drew equal current at tt
+   but differed by +11% at ss_cold and -5.5% at ff_hot (scratch testbench, schematic). Schematic corner figures
+   of multi-finger devices therefore differ from the extracted ones, and the extracted figures are the ones
+   signed off. The replica ratio reads 0.07 to 2.70% extracted against 0.31 to 1.30% on the schematic at
+   ss_cold and ff_hot (``lna_core``).
+
+Tank series resistance by hand
+   With the kit's poly sheet resistance of 48.2 ohm/sq, a 2.35 um finger at L = 0.5 fed from both ends gives
+   about 0.9 ohm over 22 fingers, plus 0.3 ohm of stub. The channel of a one-finger device at Vgs = vdd (901
+   ohms for 2.4 um at tt from the kit's model), fed from both ends, gives about 3.5 ohms. With contacts and
+   metal, about 7.3 ohms in series with 220 fF, a Q near 40, costs about 0.45 dB of gain on a 630 ohm tank that
+   no simulation shows.
+
+LNA gain across the band
+------------------------
+
+Pin-to-tank gain with the mixer as load, code 8 (``signoff sim signoff/frontend.toml lna_gain --corner
+tt,ss_cold,ff_hot``, extracted cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2.40 GHz (dB)
+     - 2.44 GHz (dB)
+     - 2.48 GHz (dB)
+     - Peak (GHz)
+   * - tt
+     - 23.71
+     - 23.80
+     - 23.70
+     - 2.440
+   * - ss_cold
+     - 22.93
+     - 22.87
+     - 22.64
+     - 2.410
+   * - ff_hot
+     - 24.14
+     - 24.34
+     - 24.37
+     - 2.465
+
 LNA gain against code
 ---------------------
 
-Pin-to-tank gain at 2.40 GHz with the real mixer as load, one AC run at each code and corner
-(``signoff sim signoff/frontend.toml lna_gain --corner tt,ss_cold,ff_hot --at code=0,8,15``, schematic). The
-pin error is 20 log|1 + S11|, the pin voltage over a matched pin's for the same source.
+Pin-to-tank gain at 2.40 GHz (``signoff sim signoff/frontend.toml lna_gain --corner tt,ss_cold,ff_hot --at
+code=0,8,15``, extracted cores). The pin error is 20 log|1 + S11|, the pin voltage over a matched pin's for the
+same source.
 
 .. list-table::
    :header-rows: 1
@@ -291,26 +374,79 @@ pin error is 20 log|1 + S11|, the pin voltage over a matched pin's for the same 
      - LNA current at code 8 (mA)
      - Pin error at code 0 / 8 / 15 (dB)
    * - tt
-     - 19.87
-     - 20.54
-     - 20.86
-     - 1.25
-     - -1.22 / -0.34 / +0.19
+     - 22.54
+     - 23.71
+     - 24.33
+     - 1.19
+     - -1.45 / -0.87 / -0.51
    * - ss_cold
-     - 19.00
-     - 20.00
-     - 20.48
-     - 0.84
-     - -1.88 / -1.05 / -0.53
+     - 21.49
+     - 22.93
+     - 23.71
+     - 0.86
+     - -1.34 / -0.87 / -0.56
    * - ff_hot
-     - 20.05
-     - 20.55
-     - 20.80
-     - 1.84
-     - -0.39 / +0.44 / +0.95
+     - 23.21
+     - 24.14
+     - 24.62
+     - 1.67
+     - -1.36 / -0.76 / -0.39
 
-The trim moves the LNA gain by -0.67/+0.32 dB at tt and -1.0/+0.49 dB at ss_cold, more than the plan's
--0.5/+0.3 dB, because the capacitive match makes Re(Zin) and s follow gm more closely. The pin error moves
-about as much as the gain, so a source-referred reading moves about twice as fast as the pin-referred gain
-over the codes. The procedure's table holds both.
+With the gate spiral the trim moves the LNA gain by -1.2/+0.6 dB at tt, and the pin error moves with code much
+as at every corner, so a corner's reading is mostly its gain.
 
+Reference output current against supply
+---------------------------------------
+
+``signoff sim signoff/frontend.toml reference_dc --corner tt,ss_cold,ff_hot --at vdd=1.62,1.8,1.98`` (reference
+schematic, trim mirror extracted). The LNA bias is the sum of the trim mirror's two outputs at code 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply (V)
+     - ib_trim (uA)
+     - ib_mixer (uA)
+     - ib_buffer (uA)
+     - LNA bias (uA)
+   * - tt
+     - 1.62 / 1.8 / 1.98
+     - 9.971 / 10.009 / 10.041
+     - 19.95 / 20.02 / 20.09
+     - 19.95 / 20.01 / 20.07
+     - 53.56 / 53.88 / 54.13
+   * - ss_cold
+     - 1.62 / 1.8 / 1.98
+     - 7.239 / 7.270 / 7.296
+     - 14.48 / 14.54 / 14.60
+     - 14.49 / 14.54 / 14.58
+     - 38.87 / 39.11 / 39.31
+   * - ff_hot
+     - 1.62 / 1.8 / 1.98
+     - 13.59 / 13.64 / 13.68
+     - 27.19 / 27.29 / 27.37
+     - 27.17 / 27.26 / 27.33
+     - 72.94 / 73.41 / 73.76
+
+Before the cascodes the outputs rose 8.1% (ib_trim) and 4.5% (ib_mixer) from 1.62 to 1.98 V at tt. They now
+rise 0.7%, and the LNA bias 1.1%.
+
+Crossings
+---------
+
+Each block's shortest testbench at the crossings of the specification's ranges that the locked corners do not
+reach: slow at 85 C, fast at -40 C, typical at both temperature ends, and passives against transistors (slow with
+resistors and capacitors low at -40 C, fast with them high at 85 C), each at 1.62 and 1.98 V. Made by ``make
+crossings`` (``scripts/crossings.py``, ``signoff sim`` of ``crossings/frontend.toml`` and
+``crossings/trim_mirror.toml``, extracted cores). Noise, S11 and the margins are the worst over codes 0, 8 and
+15.
+
+.. include:: crossings.rst
+
+One case misses a row. At slow process, 85 C and 1.62 V the LNA noise figure at code 0 is 6.03 dB (5.04 dB at
+code 8), against 6 dB. A slow part reads low and is trimmed up (ss_cold to code 11 in the whole sign-off run),
+and the trimmed part's own figure over 1.62 and 1.98 V by -40 and 85 C is 4.80 dB at most at the corners and
+4.45 dB over the mismatch samples (``noise_figure_trimmed`` rows). The case is listed on ``signoff/pending``.
+Everything else holds: chain gain 19.17 dB or more at code 8, S11 -12.6 dB or better, saturation margins 140 mV
+or more, load drop 331 mV at most, start-up at both ramps, and the trim ratio within 0.9%.

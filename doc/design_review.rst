@@ -137,7 +137,8 @@ Third review
 ------------
 
 These cases were run at the crossings and trim codes that the signed-off rows of the schematic chain did not
-reach. Each was mended at its cause and kept as a row of the project's own.
+reach. Each was mended at its cause and kept as a row of the project's own. The crossings of every block's
+shortest testbench, run afterwards on the extracted cores, are in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +189,8 @@ reach. Each was mended at its cause and kept as a row of the project's own.
        rose 4.5 to 11% with the supply.
      - minor
      - LVT cascodes hold the reference's nfet drains, the reference sinks the mixer's bias straight from its
-       pfet mirror, and the mirrors that stay are longer.
+       pfet mirror, and the mirrors that stay are longer. The term fell to 0.31 dB on the extracted cores, and the
+       LNA's own part keeps it just over 0.3 dB, so the row is open on ``signoff/pending``.
      - ``supply_term`` (typical, code 8, from the ``trim`` testbench), the reference's output current against
        supply in the design notes
    * - 20

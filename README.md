@@ -4,53 +4,76 @@ A SKY130 hard macro that takes a 2.40 to 2.48 GHz signal at two differential 50 
 10 MHz IF at two source-follower outputs, with a 2.41 GHz LO from outside. It runs from one supply of 1.62 to
 1.98 V over -40 to 85 C and is built from nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1.
 The input match works at low current: a MIM capacitor across each input device's Cgs lets Ls, Lg and
-Cgs + Cex resonate at 2.44 GHz and present 50 ohms with a small device at about 0.5 mA a half.
+Cgs + Cex resonate at 2.44 GHz and present 50 ohms with a small device at about 0.6 mA a half. Lg is the bond
+wire in series with an on-chip gate spiral, so Ct stays near 0.4 pF and the input runs at a usable fT.
 
 ```
- rf_p ─Lg─┬─Cdc─┐  ┌─────┐ Cc ┌───────┐    ┌───────────┐
-         pad    ├──┤ lna ├─||─┤ mixer ├────┤ if_buffer ├── if_p, if_n  (2 pF || 10 kohm each)
- rf_n ─Lg─┴─Cdc─┘  └──┬──┘    └─┬───┬─┘    └─────┬─────┘
-                      │ ibias   │   └─ lo_p, lo_n (2.41 GHz, AC coupled)
-             ┌────────┴──┐      │                │
-   code[3:0]─┤trim_mirror│      │                │
-             └────────┬──┘      │                │
-             ┌────────┴─────────┴────────────────┴──┐
-             │ reference: beta multiplier, start-up  │
-             └───────────────────────────────────────┘
+ rf_p ─Lg─┬─Lgate─Cdc─┐  ┌─────┐ Cc ┌───────┐    ┌───────────┐
+         pad          ├──┤ lna ├─||─┤ mixer ├────┤ if_buffer ├── if_p, if_n  (2 pF || 10 kohm each)
+ rf_n ─Lg─┴─Lgate─Cdc─┘  └──┬──┘    └─┬───┬─┘    └─────┬─────┘
+                            │ fixed,   │   └─ lo_p, lo_n (2.41 GHz, AC coupled)
+                            │ switched │
+             ┌──────────────┴──┐       │                │
+   code[3:0]─┤   trim_mirror   │       │                │
+             └──────────────┬──┘       │                │
+             ┌──────────────┴──────────┴────────────────┴──┐
+             │     reference: beta multiplier, start-up     │
+             └──────────────────────────────────────────────┘
 ```
 
 The LNA is a differential inductively degenerated cascode with spiral tank loads. It is AC coupled, with no
-interstage match, into a double-balanced Gilbert mixer with res_high_po loads, and the IF leaves through an LVT
-source follower on each side. A beta-multiplier constant-gm reference biases every block, and the LNA bias
-passes through a 4-bit binary-weighted mirror whose code sits on pins. Production test reads one IF amplitude
-at 27 C, 1.8 V and mid code, and `frontend/trim.py` picks the code.
+interstage match, into a double-balanced Gilbert mixer with res_high_po loads and resistor current sinks, and the
+IF leaves through an LVT source follower on each side. A beta-multiplier constant-gm reference with cascoded
+outputs biases every block, and the LNA bias passes through a 4-bit binary-weighted mirror whose code sits on
+pins. Production test reads one IF amplitude at 27 C, 1.8 V and mid code, and `frontend/trim.py` picks the
+code. The cells `lna_core`, `mixer_core` and `trim_mirror` are drawn (`layout/draw.py`); the passives,
+inductors, reference and IF buffer are simulated from their schematics.
+
+![The drawn cells: trim_mirror above, lna_core and mixer_core below](doc/layout.png)
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn or extracted yet), from one whole
-`signoff run signoff/frontend.toml` on a clean clone of commit 6158887. The testbench that
-made each figure is named. Corners are tt (1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, res and cap high) and
-ff_hot (fast, 1.98 V, 85 C, res and cap low); mismatch samples are at tt.
+Every transistor figure below comes from one whole `signoff run signoff/frontend.toml` on a clean clone of
+commit COMMIT, with `lna_core`, `mixer_core` and `trim_mirror` simulated from their extracted layouts
+(capacitance only) and the reference and IF buffer from their schematics. The testbench that made each figure
+is named. Corners are tt (1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, res and cap high) and ff_hot (fast,
+1.98 V, 85 C, res and cap low); mismatch samples are at tt.
 
 | Figure | Limit | Result | Worst at | Testbench |
 |---|---|---|---|---|
-| Conversion gain, mid code, typical | at least 14 dB | 17.40 dB | tt | `chain` |
-| Conversion gain after trim, corners (1.62 and 1.98 V by -40 and 85 C each) | at least 14 dB | 16.68 to 17.87 dB | ff_hot | `trim` |
-| Conversion gain after trim, 8 mismatch samples | at least 14 dB | 16.71 to 17.73 dB | sample 3 | `trim` |
-| Trimmed gain spread, corners and samples | at most 2 dB | 1.19 dB (untrimmed 1.31 dB) | | `trim` |
-| S11, 2.40 to 2.48 GHz, every code | at most -8 dB | -9.9 dB | ff_hot, code 15 | `s11` |
-| LNA noise figure at 2.44 GHz | at most 6 dB | 4.6 to 5.4 dB | ss_cold | `noise` |
-| LNA stability, least mu from 0.1 to 10 GHz | above 1 | 1.057 | ss_cold, 10 GHz | `stability` |
-| Supply power, 1.8 V, 27 C, typical | at most 5 mW | 3.92 mW | tt | `power` |
+| Conversion gain, mid code, typical | at least 14 dB | 19.99 dB | tt | `chain` |
+| Conversion gain after trim, corners (1.62 and 1.98 V by -40 and 85 C each) | at least 14 dB | 19.60 to 20.34 dB | ss_cold | `trim` |
+| Conversion gain after trim, 8 mismatch samples | at least 14 dB | 19.61 to 20.15 dB | sample 3 | `trim` |
+| Trimmed gain spread, corners and samples | at most 2 dB | 0.74 dB (untrimmed 1.77 dB) | | `trim` |
+| S11, 2.40 to 2.48 GHz, every code | at most -8 dB | -13.9 dB | ss_cold, code 0 | `s11` |
+| LNA noise figure at 2.44 GHz | at most 6 dB | 3.69 to 3.80 dB | tt | `noise` |
+| LNA noise figure, 85 C, 1.62 and 1.98 V, slow and typical (own row) | at most 6 dB | 4.31 to 5.04 dB | ss_cold, 85 C, 1.62 V | `noise` |
+| LNA noise figure of the trimmed part at its code, corners and samples (own rows) | at most 6 dB | 4.80 dB | ss_cold, 85 C | `trim` |
+| LNA stability, least mu to 100 GHz, differential and common mode, codes 0, 8 and 15 | at least 1 | 1.0091 | ss_cold, code 0, 100 GHz | `stability` |
+| Supply power, 1.8 V, 27 C, typical | at most 5 mW | 3.79 mW | tt | `power` |
 | Start-up, reference current after 10 us and 1 ms ramps over its designed value, 10 samples | at least 0.95 | 1.000 | ss_cold | `startup` |
-| Least Vds - Vdsat, LNA and mixer, LO running, 1.62 V | at least 50 mV | 118 mV (slow, -40 C), 135 mV (fast, 85 C) | ss_cold sample 4 | `startup` |
-| Start-up circuit current after the ramps, 10 samples | under 1 uA | 1.4 nA | ss_cold | `startup` |
+| Least Vds - Vdsat, LNA and mixer, LO running, 1.62 V, slow, -40 C, 10 samples, codes 0, 8 and 15 | at least 50 mV | 157.7 mV | ss_cold sample 3 | `startup`, `saturation` |
+| Least Vds - Vdsat, as above, fast, 85 C, codes 0, 8 and 15 (own rows) | at least 50 mV | 134.4 mV | ff_hot, code 0 | `startup`, `saturation` |
+| Start-up circuit current after the ramps, 10 samples (own row) | under 1 uA | 1.35 nA | ss_cold | `startup` |
+| Tank peak, code 8 (own row) | 2.40 to 2.48 GHz | 2.41 to 2.465 GHz | ss_cold | `lna_gain` |
+| Gain rise from 1.62 to 1.98 V, typical, code 8 (own row) | at most 0.3 dB | 0.310 dB, open | tt | `trim` |
 | Chain IIP3 | at least -20 dBm | not built yet (model) | | |
 | Model against transistors, gain | within 1 dB | not built yet (model) | | |
-| Chain DSB noise figure (stretch, an estimate from .noise at frozen LO phases) | at most 12 dB | 9.9 to 11.0 dB | ss_cold | `chain_noise` |
+| Chain DSB noise figure (stretch, an estimate from .noise at frozen LO phases) | at most 12 dB | 8.33 to 8.67 dB | tt | `chain_noise` |
 
-The rows still open, and the parts not built yet (layout, extraction, the model, the datasheet and the
-200-sample Monte Carlo), are listed in `signoff/pending`.
+The drawn cells pass DRC (the kit's KLayout deck and Magic's rules) and LVS, and each holds one row of its
+own on its extracted netlist at the three corners, from the same run:
+
+| Cell | Row | Limit | Result | Testbench |
+|---|---|---|---|---|
+| `lna_core` | each input device's current over the replica's, against 12, codes 0, 8 and 15 | within 3% | 2.70% | `lna_core` |
+| `mixer_core` | share of a transconductor's current that the quad steers to its output, LO static | at least 99% | 99.999% | `mixer_core` |
+| `trim_mirror` | output over input current against (19 + code)/5, codes 0, 8 and 15 | within 1% | 0.90% | `trim_mirror` |
+
+The open rows and the parts not built yet (the model, its procedure, the datasheet and the 200-sample Monte
+Carlo) are listed in `signoff/pending`. The crossings of the specification's ranges outside the three corners
+(`make crossings`) and the design failures met on the way are in `doc/design_notes.rst`; the review findings
+and the rows that cover them are in `doc/design_review.rst`.
 
 ## Pins
 
@@ -62,7 +85,9 @@ The rows still open, and the parts not built yet (layout, extraction, the model,
 | code0 to code3 | input | trim code, static CMOS levels; code 8 (1000) is mid code |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-The LNA current is (19 + code)/27 of its nominal value, 0.70 at code 0 and 1.26 at code 15.
+The LNA current is (19 + code)/27 of its nominal value, 0.70 at code 0 and 1.26 at code 15. The 19 fixed
+units of the trim mirror feed the LNA's cascode line and drop through its level shift; the code units join its
+gate line below the shift.
 
 ## Trim
 
@@ -77,35 +102,40 @@ error lies more than 1 dB beyond the codes' reach. Its table, `frontend/trim_tab
 
 ## Set-up and test
 
-The project needs ngspice with its shared library, the SKY130 PDK under `$PDK_ROOT`, Python 3 with NumPy,
-GNU make, patch, and `signoff`, the sign-off command installed on the design machine. Only a `signoff run`
-whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
-`signoff/pending`.
+The project needs ngspice with its shared library, Magic and Netgen, the SKY130 PDK under `$PDK_ROOT`, Python 3
+with NumPy and the `klayout` module, GNU make, patch, and `signoff`, the sign-off command installed on the
+design machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+everything that failed is on `signoff/pending`.
+
+On a fresh machine two commands do all the set-up and work. The first draws the cells and runs the chain
+testbench at typical on the extracted cores, printing its gain:
 
 ```
-apt-get install -y make patch && python3 -m pip install numpy
-rsync -rl --exclude pending ../shared/lock/ .
+make chain
 ```
 
-The second command copies the locked corners and limits into `signoff/`; the copies are never edited.
-
-The test command runs the unit tests of the measurements and the procedure, then `signoff run` on each
-configuration in `signoff/`:
+The second runs the unit tests of the measurements and the procedure, draws the cells, and runs `signoff run`
+on each configuration in `signoff/` (the chain, and the three drawn cells with their DRC, LVS and extraction):
 
 ```
 make check
 ```
 
-`make chain` runs the chain testbench at typical and prints its gain. `.ci/run` installs the packages, runs
-`make check` and prints `signoff/pending`.
+`.ci/run` installs the packages, runs `make check` and prints `signoff/pending`. It takes about 20 minutes on
+8 cores; one extracted chain transient takes 45 CPU seconds, three times the schematic's. The corners and
+limits in `signoff/corners.toml` and `signoff/frontend.limits.toml` are copies of the project's lock and are
+never edited; `signoff lock` compares them, and refreshing them is a maintenance step. `make trim-table`
+rewrites the procedure's table, and `make crossings` reruns the crossings table.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE; `circuits/models/` holds the lumped spiral, bond-wire and pad models |
-| `benches/` | ngspice testbenches, one analysis set a deck |
+| `benches/` | ngspice testbenches, one analysis set a deck; `sense_devices.inc` reads saturation margins from labelled nets |
+| `layout/` | `draw.py`, the klayout.db script that draws the three cells into `build/gds`, and `picture.py` for `doc/layout.png` |
+| `crossings/` | the crossing corners and the configurations that `scripts/crossings.py` runs outside CI |
 | `frontend/` | measurements, the trim procedure and the trim testbench |
-| `signoff/` | the sign-off configuration, the locked limits and corners, and `pending` |
+| `signoff/` | the sign-off configurations (the chain and the three drawn cells), the locked limits and corners, and `pending` |
 | `tests/` | unit tests, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes with the crossings table, and the layout picture |
