@@ -34,7 +34,7 @@ inductors, reference and IF buffer are simulated from their schematics.
 ## Results
 
 Every transistor figure below comes from one whole `signoff run signoff/frontend.toml` on a clean clone of
-commit COMMIT, with `lna_core`, `mixer_core` and `trim_mirror` simulated from their extracted layouts
+commit 94a454c, with `lna_core`, `mixer_core` and `trim_mirror` simulated from their extracted layouts
 (capacitance only) and the reference and IF buffer from their schematics. The testbench that made each figure
 is named. Corners are tt (1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, res and cap high) and ff_hot (fast,
 1.98 V, 85 C, res and cap low); mismatch samples are at tt.
@@ -121,8 +121,8 @@ on each configuration in `signoff/` (the chain, and the three drawn cells with t
 make check
 ```
 
-`.ci/run` installs the packages, runs `make check` and prints `signoff/pending`. It takes about 20 minutes on
-8 cores; one extracted chain transient takes 45 CPU seconds, three times the schematic's. The corners and
+`.ci/run` installs the packages, runs `make check` and prints `signoff/pending`. It took 10 minutes on 8 cores
+on a clean clone of commit 94a454c; one extracted chain transient takes 45 CPU seconds, three times the schematic's. The corners and
 limits in `signoff/corners.toml` and `signoff/frontend.limits.toml` are copies of the project's lock and are
 never edited; `signoff lock` compares them, and refreshing them is a maintenance step. `make trim-table`
 rewrites the procedure's table, and `make crossings` reruns the crossings table.
