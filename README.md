@@ -122,10 +122,10 @@ make check
 ```
 
 `.ci/run` installs the packages, runs `make check` and prints `signoff/pending`. It took 10 minutes on 8 cores
-on a clean clone of commit 94a454c; one extracted chain transient takes 45 CPU seconds, three times the schematic's. The corners and
-limits in `signoff/corners.toml` and `signoff/frontend.limits.toml` are copies of the project's lock and are
-never edited; `signoff lock` compares them, and refreshing them is a maintenance step. `make trim-table`
-rewrites the procedure's table, and `make crossings` reruns the crossings table.
+on a clean clone of commit 94a454c; one extracted chain transient takes 45 CPU seconds, three times the
+schematic's. The corners and limits in `signoff/corners.toml` and `signoff/frontend.limits.toml` are copies of
+the project's lock and are never edited; `signoff lock` compares them, and refreshing them is a maintenance
+step. `make trim-table` rewrites the procedure's table, and `make crossings` reruns the crossings table.
 
 ## Layout of the repository
 
