@@ -48,23 +48,27 @@ class Chain:
             self.spice.command(setting)
         self.spice.command(f"source {deck}")
 
+    def set_point(self, code, vdd, temp):
+        # a change of temperature takes effect at the next analysis
+        for command in (f"alterparam code={code}", f"alterparam vdd={vdd}", "reset", f"option temp={temp}"):
+            self.spice.command(command)
+
     def gain(self, code, vdd, temp):
         """Conversion gain from the pins, and the IF amplitude, at one code, supply and temperature."""
         self.runs += 1
         waveform = self.folder / f"trim_{self.runs}.txt"
-        for command in (f"alterparam code={code}", f"alterparam vdd={vdd}", "reset", f"option temp={temp}",
-                        "tran 8p 150n 0 8p", "let rf = v(rf_p) - v(rf_n)", "let if = v(if_p) - v(if_n)",
+        self.set_point(code, vdd, temp)
+        for command in ("tran 8p 150n 0 8p", "let rf = v(rf_p) - v(rf_n)", "let if = v(if_p) - v(if_n)",
                         f"wrdata {waveform} rf if", "destroy all"):
             self.spice.command(command)
         gain, _, if_amplitude = conversion_gain(waveform)
         waveform.unlink()
         return gain, if_amplitude
 
-
     def noise_figure(self, code, vdd, temp):
         """LNA noise figure at 2.44 GHz from .noise, against the 50 ohm source resistors of the chain bench."""
-        for command in (f"alterparam code={code}", f"alterparam vdd={vdd}", "reset", f"option temp={temp}", "save all",
-                        "noise v(xdut.lna_p, xdut.lna_n) vrf_p lin 1 2.44g 2.44g 1"):
+        self.set_point(code, vdd, temp)
+        for command in ("save all", "noise v(xdut.lna_p, xdut.lna_n) vrf_p lin 1 2.44g 2.44g 1"):
             self.spice.command(command)
         printed = "\n".join(self.spice.command("print onoise_spectrum onoise_rrf_p onoise_rrf_n"))
         for command in ("destroy all", "delete all", f"save {SAVED}"):
