@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: chain test signoff check trim-table crossings clean layout
+.PHONY: chain test signoff check trim-table crossings yield clean layout
 
 # conversion gain at typical, mid code, on the extracted cores
 chain: layout
@@ -19,9 +19,13 @@ layout:
 
 check: test signoff
 
-# the procedure's table from the typical lna and chain runs
+# the procedure's map from model runs of the process corners and mismatch samples at 27 C and 1.8 V
 trim-table: layout
 	$(PYTHON) scripts/make_trim_table.py
+
+# 200 trimmed mismatch samples at 1.62 V on the extracted cores, recorded in doc/yield.rst, outside CI
+yield: layout
+	$(PYTHON) scripts/yield_record.py -j 7
 
 # each block's shortest testbench at the crossings outside the locked corners, into doc/crossings.rst
 crossings: layout

@@ -22,17 +22,37 @@ rlo_n lo_src_n lo_n 50
 
 .include if_loads.inc
 
+* The lo is ac coupled, so a dc level at the lo pins never reaches the switches. A current between the switch
+* gates holds the quad at one phase instead.
+isteer xdut.xmixer.lo_gate_p xdut.xmixer.lo_gate_n dc 0
+
 .control
 * conversion gain from the source emf
-save rf_src_p rf_src_n if_p if_n
+save rf_src_p rf_src_n if_p if_n xdut.xmixer.lo_gate_p xdut.xmixer.lo_gate_n
 tran 4p 150n 0 4p
 let emf = v(rf_src_p) - v(rf_src_n)
 let if = v(if_p) - v(if_n)
 set wr_singlescale
 set wr_vecnames
 wrdata chain_noise.txt emf if
+
+* lo swing across the switch gates, over the last 100 ns
+let lo = v(xdut.xmixer.lo_gate_p) - v(xdut.xmixer.lo_gate_n)
+let late = time >= 50n
+let lo_swing = (vecmax(lo * late) - vecmin(lo * late)) / 2
+print lo_swing
+set swing = $&lo_swing
 destroy all
+
+* gate-to-gate resistance of the lo bias, for the steering current
 save all
+alter isteer dc = 10u
+op
+let lo_ohms = (v(xdut.xmixer.lo_gate_p) - v(xdut.xmixer.lo_gate_n)) / 10u
+print lo_ohms
+set ohms = $&lo_ohms
+alter isteer dc = 0
+destroy all
 
 * lna noise referred to the emf at rf
 noise v(xdut.lna_p, xdut.lna_n) vin lin 1 2.40g 2.40g
@@ -40,10 +60,10 @@ let lna_emf_noise = inoise_spectrum^2
 print lna_emf_noise
 destroy all
 
-* mixer and buffer noise at the if, at eight frozen lo phases over a half period (300 mV lo)
-foreach level 0 0.1148 0.2121 0.2772 0.3 0.2772 0.2121 0.1148
-  alter vlo_p dc = $level
-  alter vlo_n dc = -$level
+* mixer and buffer noise at the if, at eight frozen lo phases over a half period
+foreach phase 0 0.3827 0.7071 0.9239 1 0.9239 0.7071 0.3827
+  let steer = $phase * $swing / $ohms
+  alter isteer dc = $&steer
   noise v(if_p, if_n) vin lin 1 10meg 10meg
   let frozen_if_noise = onoise_spectrum^2
   print frozen_if_noise

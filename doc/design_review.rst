@@ -55,7 +55,8 @@ First review
        the chain IIP3 cascaded to -22.7 dBm against -20 dBm.
      - serious
      - Rp near 900 ohms, LNA +21 dB, degenerated mixer transconductor, chain 17 dB.
-     - ``noise`` at three corners; the model's IIP3 (not built yet)
+     - ``noise`` at three corners; ``model`` rows ``iip3`` (mid code) and ``iip3_top_code`` (code 15) at
+       three corners, checked once against the ``two_tone`` testbench
    * - 6
      - The pad capacitance was taken as part of Ct, but it is a shunt ahead of the DC block. Sized that way,
        S11 reaches -7.8 dB at fast and code 15.
@@ -119,12 +120,11 @@ simulation that shows it.
        pin-referred. A corner part can move the two in opposite directions, and the procedure then moves the code
        the wrong way.
      - serious
-     - The goal ``trim_spread_gain_db`` requires the trimmed spread to be no wider than the untrimmed one. The
-       procedure's table carries the typical pin error at every code, and the procedure restores the typical
-       reading instead of the typical gain. The goal is met (1.19 dB trimmed against 1.31 dB untrimmed), but the
-       process corners are still moved the wrong way. The reading-to-code map from the model's corners is not
-       built yet.
-     - ``trim``, goal ``trim_spread_gain_db``
+     - The map from reading to code comes from the model's process corners and mismatch samples at 27 C and
+       1.8 V, which carry the pin error of each part. The goal ``trim_spread_gain_db`` requires the trimmed
+       spread to be no wider than the untrimmed one over everything, and ``trim_spread_corners_gain_db`` over the
+       process corners alone.
+     - ``trim`` at every corner and sample, the two goals; ``make trim-table``
    * - 14
      - Removing the wire loads of a drawn cell would also remove wires that are never drawn (core to spirals,
        coupling capacitors and mixer), and the tank would sit about 5% low on silicon.
@@ -163,11 +163,10 @@ shortest testbench, run afterwards on the extracted cores, are in the design not
      - The trim moved the process corners the wrong way (slow to code 12, fast to code 5), because at a corner
        the reading's pin error moved while the pin-referred gain barely did.
      - serious
-     - With the gate spiral the pin error moves less over corners and the gain follows gm more, so the present
-       procedure now moves slow up and fast down. The map from the model's corners and samples is still to
-       replace the typical table.
-     - ``trim`` at every corner and sample, the goal ``trim_spread_gain_db``; the model's map is on
-       ``signoff/pending`` as ``trim_from_model``
+     - The gate spiral made the gain follow gm more. The procedure's map now comes from the model's corners and
+       samples together: a gain correction of 0.717 dB per dB of reading error, fitted over 3 process corners
+       and 12 mismatch samples, and the typical part's gain against code.
+     - ``trim`` at every corner and sample, the goal ``trim_spread_corners_gain_db``
    * - 17
      - The bias replica's cascode left saturation at fast process and 85 C at high codes (24 mV at code 15 and
        1.62 V, -21 mV at 1.98 V), because the whole trim current dropped across the level-shift resistor.

@@ -17,16 +17,19 @@ class TrimError(ValueError):
 
 
 def load_table(path=TABLE):
-    """Typical gain and typical pin error (20 log|1 + S11|) against code, in dB."""
+    """The model's map: typical reading, gain change per dB of reading error, and typical gain shift by code."""
     try:
         table = json.loads(Path(path).read_text())
-        gains = [float(table["gain_db"][str(code)]) for code in CODES]
-        pin_errors = [float(table["pin_error_db"][str(code)]) for code in CODES]
+        typical = float(table["typical_reading_db"])
+        slope = float(table["gain_per_reading_db"])
+        shifts = [float(table["gain_shift_db"][str(code)]) for code in CODES]
     except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
         raise TrimError(f"trim table {path}: {error}") from None
-    if not all(map(math.isfinite, [*gains, *pin_errors])):
+    if not all(map(math.isfinite, [typical, slope, *shifts])):
         raise TrimError(f"trim table {path} holds a value that is not finite")
-    return gains, pin_errors
+    if shifts[MID_CODE] != 0 or not slope > 0:
+        raise TrimError(f"trim table {path}: mid code shifts {shifts[MID_CODE]} dB, slope {slope}")
+    return typical, slope, shifts
 
 
 def reading_gain_db(reading):
@@ -41,17 +44,14 @@ def reading_gain_db(reading):
 
 
 def pick_code(reading, table=None):
-    """The code that brings a part's reading back to the typical part's, from one reading taken at the mid code.
+    """The code that brings a part's pin-referred gain nearest the typical part's, from one reading at mid code.
 
-    The reading is taken against a fixed source, so it moves with 20 log|1 + S11| as well as with the
-    pin-referred gain, and both follow the LNA's gm. A part that reads d dB off the typical reading is taken
-    to have the gm of a typical part at the code whose reading lies d dB off mid code's, and the code that
-    restores the typical gm is returned.
+    The reading is taken against a fixed source, so it moves with 20 log|1 + S11| as well as with the gain.
+    The model's corners and mismatch samples give the gain change that a reading error calls for, and the
+    typical part's gain against code gives the code that makes that change.
     """
-    gains, pin_errors = table or load_table()
-    readings = [gain + pin_error for gain, pin_error in zip(gains, pin_errors)]
-    shifts = [value - readings[MID_CODE] for value in readings]
-    wanted = readings[MID_CODE] - reading_gain_db(reading)
+    typical, slope, shifts = table or load_table()
+    wanted = slope * (typical - reading_gain_db(reading))
     low, high = min(shifts), max(shifts)
     if not low - REACH_MARGIN_DB <= wanted <= high + REACH_MARGIN_DB:
         raise TrimError(f"the reading asks for {wanted:+.2f} dB, beyond the codes' reach of {low:+.2f} to {high:+.2f} dB")

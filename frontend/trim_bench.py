@@ -32,15 +32,17 @@ def chain_circuit():
 
 class Chain:
 
-    def __init__(self, folder, log):
+    def __init__(self, folder, log, name="trim", circuit=None, extra=()):
         self.folder = folder
+        self.name = name
         self.runs = 0
-        deck = folder / "trim.sp"
+        deck = folder / f"{name}.sp"
         deck.write_text("\n".join([
-            "receive chain for trim",
+            f"receive chain for {name}",
             f'.include "{os.environ["SIGNOFF_HEADER"]}"',
             f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-            chain_circuit(),
+            circuit or chain_circuit(),
+            *extra,
             f".save {SAVED}",
             ".end", ""]))
         self.spice = NgSpice(log)
@@ -53,14 +55,19 @@ class Chain:
         for command in (f"alterparam code={code}", f"alterparam vdd={vdd}", "reset", f"option temp={temp}"):
             self.spice.command(command)
 
+    def transient(self, columns):
+        """One 150 ns chain transient at the present point; {name: expression} written to a wrdata file."""
+        self.runs += 1
+        waveform = self.folder / f"{self.name}_{self.runs}.txt"
+        lets = [f"let {name} = {expression}" for name, expression in columns.items()]
+        for command in ("tran 8p 150n 0 8p", *lets, f"wrdata {waveform} {' '.join(columns)}", "destroy all"):
+            self.spice.command(command)
+        return waveform
+
     def gain(self, code, vdd, temp):
         """Conversion gain from the pins, and the IF amplitude, at one code, supply and temperature."""
-        self.runs += 1
-        waveform = self.folder / f"trim_{self.runs}.txt"
         self.set_point(code, vdd, temp)
-        for command in ("tran 8p 150n 0 8p", "let rf = v(rf_p) - v(rf_n)", "let if = v(if_p) - v(if_n)",
-                        f"wrdata {waveform} rf if", "destroy all"):
-            self.spice.command(command)
+        waveform = self.transient({"rf": "v(rf_p) - v(rf_n)", "if": "v(if_p) - v(if_n)"})
         gain, _, if_amplitude = conversion_gain(waveform)
         waveform.unlink()
         return gain, if_amplitude

@@ -1,42 +1,77 @@
 #!/usr/bin/env python3
-"""Writes frontend/trim_table.json: typical chain gain and pin error against code, from the lna_gain and chain benches."""
+"""Writes frontend/trim_table.json, the trim procedure's map, from model bench runs at the reading's 27 C and 1.8 V."""
+import argparse
 import json
-import re
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/frontend.toml"
+OUT = ROOT / "build" / "trim_table"
+READ_AT = ["--at", "temp=27", "--at", "vdd=1.8"]
 
 sys.path.insert(0, str(ROOT))
-from frontend.trim import CODES, MID_CODE  # noqa: E402
+from frontend.model import CODES, MID_CODE, Model, ModelError  # noqa: E402
 
 
-def figures(bench, *extra):
-    """{code: {figure: value}} from one signoff sim run at the typical corner (code None where the run sets none)."""
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "-j", "4", *extra], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode:
-        sys.exit(f"signoff sim {bench} failed:\n{done.stdout}{done.stderr}")
+def model_runs(corner, out, jobs, samples=0, reuse=False):
+    """Models of the model bench's runs at one corner (its mismatch samples only, if any), from their block results."""
+    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, *READ_AT, "--out", str(out.relative_to(ROOT)), "-j", str(jobs)]
+    if samples:
+        command += ["--samples", str(samples)]
+    if not reuse:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        if done.returncode:
+            sys.exit(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
     found = {}
-    for line in done.stdout.splitlines():
-        match = re.match(rf"{bench} tt(?: code=(\S+))?: (.*)$", line)
-        if match:
-            code = int(float(match[1])) if match[1] else None
-            found[code] = {name: float(value) for name, value in re.findall(r"(\w+)=(\S+?)(?:,|$)", match[2])}
-    if not found:
-        sys.exit(f"signoff sim {bench} printed no figures:\n{done.stdout}")
-    return found
+    for path in sorted((out / "spec" / "model").glob("*/model_blocks.json")):
+        if samples and "_sample_" not in path.parent.name:
+            continue
+        try:
+            found[path.parent.name] = Model(json.loads(path.read_text()))
+        except (ValueError, ModelError) as error:
+            sys.exit(f"{path}: {error}")
+    expected = samples or 1
+    if len(found) != expected:
+        sys.exit(f"{' '.join(command)} left {len(found)} block results, not {expected}")
+    return found, " ".join(command[1:])
+
+
+def slope(models, typical):
+    """Gain change that restores the typical part's gain, per dB of reading error, least squares through zero."""
+    error = np.array([model.reading_db() - typical.reading_db() for model in models])
+    needed = np.array([typical.gain_db(MID_CODE) - model.gain_db(MID_CODE) for model in models])
+    return float(-(error @ needed) / (error @ error))
 
 
 def main():
-    lna = figures("lna_gain", "--at", "code=" + ",".join(map(str, CODES)))
-    shift = {code: lna[code]["gain_db"] - lna[MID_CODE]["gain_db"] for code in CODES}
-    chain = figures("chain")[None]["gain_db"]
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--samples", type=int, default=12)
+    parser.add_argument("-j", "--jobs", type=int, default=4)
+    parser.add_argument("--reuse", action="store_true", help="read the runs already in build/trim_table")
+    arguments = parser.parse_args()
+
+    runs, commands = {}, []
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        found, command = model_runs(corner, OUT / corner, arguments.jobs, reuse=arguments.reuse)
+        runs.update({f"{corner} process": model for model in found.values()})
+        commands.append(command)
+    found, command = model_runs("tt", OUT / "samples", arguments.jobs, arguments.samples, arguments.reuse)
+    runs.update(found)
+    commands.append(command)
+
+    typical = runs["tt process"]
     table = {
-        "generated_by": "scripts/make_trim_table.py: lna_gain (AC, every code) and chain (transient, code 8), typical corner, drawn cores extracted",
-        "gain_db": {str(code): round(chain + shift[code], 4) for code in CODES},
-        "pin_error_db": {str(code): round(lna[code]["pin_error_db"], 4) for code in CODES},
+        "generated_by": "scripts/make_trim_table.py from the model (frontend/model.py) of each model bench run, "
+                        "drawn cores extracted: signoff " + "; signoff ".join(commands),
+        "typical_reading_db": round(typical.reading_db(), 4),
+        "gain_per_reading_db": round(slope(list(runs.values()), typical), 4),
+        "gain_shift_db": {str(code): round(typical.gain_db(code) - typical.gain_db(MID_CODE), 4) for code in CODES},
+        "runs": {name: {"reading_db": round(model.reading_db(), 4), "gain_db": round(model.gain_db(MID_CODE), 4)}
+                 for name, model in runs.items()},
     }
     (ROOT / "frontend" / "trim_table.json").write_text(json.dumps(table, indent=1) + "\n")
     print(json.dumps(table, indent=1))

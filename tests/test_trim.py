@@ -6,7 +6,8 @@ from pathlib import Path
 from frontend import trim
 
 CASES = json.loads((Path(__file__).parent / "cases" / "trim_readings.json").read_text())
-TABLE = tuple([CASES["table"][key][str(code)] for code in trim.CODES] for key in ("gain_db", "pin_error_db"))
+TABLE = (CASES["table"]["typical_reading_db"], CASES["table"]["gain_per_reading_db"],
+         [CASES["table"]["gain_shift_db"][str(code)] for code in trim.CODES])
 
 
 def as_reading(value):
@@ -33,18 +34,19 @@ class Procedure(unittest.TestCase):
         self.assertAlmostEqual(trim.PIN_AMPLITUDE_V, 4.472e-3, delta=1e-6)
         self.assertAlmostEqual(trim.reading_gain_db(2 * trim.PIN_AMPLITUDE_V), 6.0206, places=3)
 
-    def test_pin_error_counts_in_the_reading(self):
-        # a reading 0.2 dB above the typical one asks for twice the code change when the pin error stays put
-        gains, _ = TABLE
-        flat = (gains, [0.0] * 16)
-        reading = CASES["picks"][5]["reading"]
-        self.assertEqual(trim.pick_code(reading * 10 ** (0.2 / 20), flat), 4)
-        self.assertEqual(trim.pick_code(reading, TABLE), 6)
+    def test_slope_scales_the_correction(self):
+        # 0.4 dB low asks for +0.2 dB at half a dB per dB, and +0.4 dB at one
+        typical, _, shifts = TABLE
+        reading = CASES["picks"][1]["reading"]
+        self.assertEqual(trim.pick_code(reading, TABLE), 10)
+        self.assertEqual(trim.pick_code(reading, (typical, 1.0, shifts)), 12)
 
     def test_product_table_reads(self):
-        gains, pin_errors = trim.load_table()
-        self.assertEqual((len(gains), len(pin_errors)), (16, 16))
-        self.assertTrue(14 < gains[trim.MID_CODE] < 30 and all(map(math.isfinite, gains + pin_errors)))
+        typical, slope, shifts = trim.load_table()
+        self.assertEqual(len(shifts), 16)
+        self.assertEqual(shifts[trim.MID_CODE], 0)
+        self.assertTrue(14 < typical < 30 and 0 < slope < 3)
+        self.assertTrue(shifts[0] < 0 < shifts[15])
 
     def test_missing_table_fails(self):
         with self.assertRaises(trim.TrimError):

@@ -1,0 +1,233 @@
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .conversion import IF_HZ, RF_HZ, WINDOW_S
+from .measure import MeasureError, read_wrdata, tone_amplitude
+from .model import CODES, MID_CODE, Model, ModelError
+from .ngspice_shared import SimulationError
+from .trim_bench import ROOT, Chain
+
+PROBES = ROOT / "benches" / "model_probes.inc"
+LO_HZ = 2.41e9
+LNA_CODES = (0, 4, 8, 12, 15)
+LINEARITY_CODES = (8, 15)
+
+# differential swept-bias ranges, in amperes into each stage's input
+SWEEPS = {
+    "lna": ("iprobe_lna", 2e-6),
+    "mixer": ("iprobe_mixer", 8e-6),
+    "buffer": ("iprobe_buffer", 150e-6),
+}
+SWEEP_POINTS = 41
+
+# steering current that holds the switch quad at one lo phase, per volt across the lo gates
+STEER_PROBE_A = 10e-6
+FROZEN_PHASES = 8
+
+# tank drive of the mixer-only run, near the tank swing of a -40 dBm tone
+TANK_DRIVE_A = 35e-6
+
+NODES = {
+    "tank": "v(xdut.lna_p) - v(xdut.lna_n)",
+    "mixer_out": "v(xdut.mixer_p) - v(xdut.mixer_n)",
+    "if": "v(if_p) - v(if_n)",
+}
+
+
+def printed(lines, name):
+    """The value an ngspice print gave one scalar."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", "\n".join(lines))
+    if len(found) != 1:
+        raise MeasureError(f"ngspice printed {len(found)} values of {name}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"{name} = {found[0]!r} is not a number") from None
+
+
+class ModelBench:
+
+    def __init__(self, folder, log):
+        self.chain = Chain(folder, log, name="model", extra=[f'.include "{PROBES}"'])
+        self.spice = self.chain.spice
+        self.folder = folder
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+
+    def run(self, *commands):
+        lines = []
+        for command in commands:
+            lines += self.spice.command(command)
+        return lines
+
+    def values(self, names, *commands):
+        lines = self.run(*commands, "print " + " ".join(names))
+        return {name: printed(lines, name) for name in names}
+
+    def point(self, code, **params):
+        for name, value in params.items():
+            self.run(f"alterparam {name}={value}")
+        self.chain.set_point(code, self.vdd, self.temp)
+        self.run("delete all", "save all")
+
+    def lna_at(self, code):
+        """LNA current, pin-to-tank gain, pin error, emf-to-tank gain and noise factor at the RF tone."""
+        self.point(code)
+        current = self.values(["lna_current_ma"], "op",
+                              "let lna_current_ma = (l.xdut.xlna.xls_p.l1#branch + l.xdut.xlna.xls_n.l1#branch) * 1e3")
+        gains = self.values(
+            ["tank_gain", "emf_gain", "pin_gain", "gate_source_gain", "mixer_gate_gain"],
+            f"ac lin 1 {RF_HZ} {RF_HZ}",
+            "let pin = v(rf_p) - v(rf_n)",
+            "let tank_gain = mag((v(xdut.lna_p) - v(xdut.lna_n)) / pin)",
+            "let emf_gain = mag(v(xdut.lna_p) - v(xdut.lna_n))",
+            "let pin_gain = mag(2 * pin)",
+            "let gate_source_gain = mag((v(xdut.xlna.g_p) - v(xdut.xlna.s_p) - v(xdut.xlna.g_n) + v(xdut.xlna.s_n)) / pin)",
+            "let mixer_gate_gain = mag((v(xdut.xmixer.g_p) - v(xdut.xmixer.g_n)) / pin)")
+        self.run("destroy all")
+        noise = self.values(["onoise_spectrum", "onoise_rrf_p", "onoise_rrf_n"],
+                            f"noise v(xdut.lna_p, xdut.lna_n) vrf_p lin 1 {RF_HZ} {RF_HZ} 1")
+        self.run("destroy all")
+        output = noise["onoise_spectrum"] ** 2
+        source = noise["onoise_rrf_p"] ** 2 + noise["onoise_rrf_n"] ** 2
+        if not 0 < source <= output:
+            raise MeasureError(f"source noise {source:g} against output noise {output:g}")
+        kelvin = self.temp + 273.15
+        return {
+            "code": code,
+            "current_ma": current["lna_current_ma"],
+            "gain_db": 20 * math.log10(gains["tank_gain"]),
+            "pin_error_db": 20 * math.log10(gains["pin_gain"]),
+            "emf_gain": gains["emf_gain"],
+            "noise_factor": 1 + (output - source) * kelvin / (source * 290.0),
+        }, gains
+
+    def sweep(self, name, x, y):
+        """One stage's output against its own input, swept about its bias point."""
+        source, reach = SWEEPS[name]
+        waveform = self.folder / f"sweep_{name}.txt"
+        step = 2 * reach / (SWEEP_POINTS - 1)
+        self.run(f"dc {source} {-reach} {reach + step / 2} {step}", f"let x = {x}", f"let y = {y}",
+                 f"wrdata {waveform} x y", "destroy all")
+        columns = read_wrdata(waveform)
+        waveform.unlink()
+        middle = SWEEP_POINTS // 2
+        return {"x": list(columns["x"] - columns["x"][middle]), "y": list(columns["y"] - columns["y"][middle])}
+
+    def lna_sweep(self, code):
+        self.point(code)
+        return self.sweep("lna", "v(xdut.xlna.g_p) - v(xdut.xlna.s_p) - v(xdut.xlna.g_n) + v(xdut.xlna.s_n)",
+                          "l.xdut.xlna.xls_p.l1#branch - l.xdut.xlna.xls_n.l1#branch")
+
+    def sweeps(self, steer):
+        self.point(MID_CODE)
+        found = {"buffer": self.sweep("buffer", NODES["mixer_out"], NODES["if"])}
+        # the quad held at one phase, so that the pair's current reaches one load side
+        self.point(MID_CODE, steer=steer)
+        found["mixer"] = self.sweep("mixer", "v(xdut.xmixer.g_p) - v(xdut.xmixer.g_n)", NODES["mixer_out"])
+        self.point(MID_CODE, steer=0)
+        return found
+
+    def transient(self, **columns):
+        self.run("delete all", "save " + " ".join(sorted(set(re.findall(r"v\(([^)]+)\)", " ".join(columns.values()))))))
+        waveform = self.chain.transient(columns)
+        found = read_wrdata(waveform)
+        waveform.unlink()
+        return found
+
+    def amplitude(self, columns, name, frequency):
+        return tone_amplitude(columns["time"], columns[name], frequency, *WINDOW_S)
+
+    def chain_run(self):
+        """Transistor conversion gain at mid code, and the lo swing across the switch gates."""
+        self.point(MID_CODE)
+        found = self.transient(rf="v(rf_p) - v(rf_n)", intermediate=NODES["if"],
+                               lo="v(xdut.xmixer.lo_gate_p) - v(xdut.xmixer.lo_gate_n)")
+        gain = self.amplitude(found, "intermediate", IF_HZ) / self.amplitude(found, "rf", RF_HZ)
+        return 20 * math.log10(gain), self.amplitude(found, "lo", LO_HZ)
+
+    def mixer_run(self):
+        """Mixer driven alone at the tank with the LNA's input quiet: conversion gain and buffer gain."""
+        self.point(MID_CODE, rf_emf=0, tank_drive=TANK_DRIVE_A)
+        found = self.transient(tank=NODES["tank"], mixer_out=NODES["mixer_out"], intermediate=NODES["if"])
+        self.point(MID_CODE, rf_emf=4.472e-3, tank_drive=0)
+        tank = self.amplitude(found, "tank", RF_HZ)
+        mixer_out = self.amplitude(found, "mixer_out", IF_HZ)
+        return mixer_out / tank, self.amplitude(found, "intermediate", IF_HZ) / mixer_out
+
+    def frozen_noise(self, lo_swing):
+        """IF noise of the mixer and buffer with the quad frozen at phases over half an lo period."""
+        self.point(MID_CODE, steer=STEER_PROBE_A)
+        held = self.values(["lo_held"], "op", "let lo_held = v(xdut.xmixer.lo_gate_p) - v(xdut.xmixer.lo_gate_n)")
+        self.run("destroy all")
+        ohms = held["lo_held"] / STEER_PROBE_A
+        noise = []
+        for phase in range(FROZEN_PHASES):
+            level = lo_swing * math.sin(math.pi * phase / FROZEN_PHASES)
+            self.point(MID_CODE, steer=f"{level / ohms:.6e}")
+            found = self.values(["onoise_spectrum"], f"noise v(if_p, if_n) vrf_p lin 1 {IF_HZ} {IF_HZ} 1")
+            self.run("destroy all")
+            noise.append(found["onoise_spectrum"] ** 2)
+        self.point(MID_CODE, steer=0)
+        return noise, ohms
+
+    def blocks(self):
+        lna, linearity = [], []
+        for code in LNA_CODES:
+            row, gains = self.lna_at(code)
+            lna.append(row)
+            if code in LINEARITY_CODES:
+                linearity.append({"code": code, **{name: gains[name] for name in ("gate_source_gain", "mixer_gate_gain", "tank_gain")},
+                                  "lna_sweep": self.lna_sweep(code)})
+        chain_gain_db, lo_swing = self.chain_run()
+        conversion, buffer = self.mixer_run()
+        noise, lo_ohms = self.frozen_noise(lo_swing)
+        steer = lo_swing / lo_ohms
+        return {
+            "corner": os.environ.get("SIGNOFF_CORNER", ""),
+            "vdd": self.vdd,
+            "temp": self.temp,
+            "lna": lna,
+            "linearity": linearity,
+            "mixer": {"conversion_gain": conversion, "buffer_gain": buffer, "if_noise": noise, "lo_swing": lo_swing},
+            "sweeps": self.sweeps(steer),
+            "chain": {"gain_db": chain_gain_db},
+        }
+
+
+def report(model, chain_gain_db):
+    gain = model.gain_db(MID_CODE)
+    lines = [f"gain_db = {gain:.4f}", f"nf_db = {model.nf_db(MID_CODE):.4f}", f"iip3_dbm = {model.iip3_dbm():.4f}",
+             f"chain_gain_db = {chain_gain_db:.4f}", f"gain_error_db = {abs(gain - chain_gain_db):.4f}",
+             f"reading_db = {model.reading_db():.4f}"]
+    for stage, value in zip(("lna", "mixer", "buffer"), model.stage_iip3_dbm()):
+        lines.append(f"{stage}_iip3_dbm = {value:.4f}")
+    for code in model.linearity_codes():
+        lines.append(f"iip3_code_{code}_dbm = {model.iip3_dbm(code):.4f}")
+    for code in CODES:
+        lines.append(f"gain_code_{code}_db = {model.gain_db(code):.4f}")
+    for code in CODES:
+        lines.append(f"nf_code_{code}_db = {model.nf_db(code):.4f}")
+    return lines
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    with open(folder / "model_ngspice.log", "w") as log:
+        try:
+            blocks = ModelBench(folder, log).blocks()
+            (folder / "model_blocks.json").write_text(json.dumps(blocks, indent=1) + "\n")
+            model = Model(blocks)
+            print("\n".join(report(model, blocks["chain"]["gain_db"])))
+        except (SimulationError, MeasureError, ModelError, KeyError) as error:
+            sys.exit(f"model bench failed: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,154 @@
+import copy
+import json
+import math
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from frontend import model
+from frontend.measure import BOLTZMANN, T0
+
+CASE = json.loads((Path(__file__).parent / "cases" / "model_blocks.json").read_text())
+
+
+def odd_stage(first, third, reach):
+    x = np.linspace(-reach, reach, 41)
+    return {"x": list(x), "y": list(first * x + 0.1 * first * x ** 2 / reach + third * x ** 3)}
+
+
+def blocks():
+    found = copy.deepcopy(CASE)
+    found["linearity"][0]["lna_sweep"] = odd_stage(2e-3, -0.1, 0.1)
+    found["sweeps"] = {"mixer": odd_stage(3.0, -0.5, 0.3), "buffer": odd_stage(0.5, -0.01, 0.5)}
+    return found
+
+
+class Cascades(unittest.TestCase):
+
+    def test_friis_sum(self):
+        stages = [(2.0, 10.0), (5.0, 100.0), (11.0, 1.0)]
+        self.assertAlmostEqual(model.friis_noise_factor(stages), 2 + 4 / 10 + 10 / 1000, places=12)
+
+    def test_friis_order_matters(self):
+        self.assertAlmostEqual(model.friis_noise_factor([(5.0, 100.0), (2.0, 10.0), (11.0, 1.0)]), 5 + 1 / 100 + 10 / 1000, places=12)
+
+    def test_intercept_cascade(self):
+        # 1/A^2 = 1/1 + 10^2/5^2 + (10 x 2)^2/20^2 = 6
+        stages = [(1.0, 10.0), (5.0, 2.0), (20.0, 1.0)]
+        self.assertAlmostEqual(model.cascade_intercept(stages), 1 / math.sqrt(6), places=12)
+
+    def test_intercept_order_matters(self):
+        # 1/A^2 = 1/20^2 + 1/5^2 + 2^2/1 = 4.0425
+        self.assertAlmostEqual(model.cascade_intercept([(20.0, 1.0), (5.0, 2.0), (1.0, 10.0)]), 1 / math.sqrt(4.0425), places=12)
+
+    def test_bad_stage_fails(self):
+        for stages in ([], [(0.5, 10.0)], [(2.0, 0.0)], [(float("nan"), 1.0)]):
+            with self.subTest(stages), self.assertRaises(model.ModelError):
+                model.friis_noise_factor(stages)
+        for stages in ([], [(0.0, 10.0)], [(1.0, -1.0)]):
+            with self.subTest(stages), self.assertRaises(model.ModelError):
+                model.cascade_intercept(stages)
+
+
+class Nonlinearity(unittest.TestCase):
+
+    def test_polynomial_recovered(self):
+        x = np.linspace(-0.4, 0.3, 33)
+        y = 3 * x + 0.2 * x ** 2 - 0.5 * x ** 3 + 0.05 * x ** 5
+        first, third = model.taylor_coefficients(x, y)
+        self.assertAlmostEqual(first, 3.0, places=6)
+        self.assertAlmostEqual(third, -0.5, places=6)
+
+    def test_tanh_intercept(self):
+        # tanh x = x - x^3/3 + ..., so A = sqrt(4/3 x 3) = 2
+        x = np.linspace(-0.3, 0.3, 41)
+        self.assertAlmostEqual(model.intercept_amplitude(*model.taylor_coefficients(x, np.tanh(x))), 2.0, places=3)
+
+    def test_minus_20_dbm(self):
+        self.assertAlmostEqual(model.dbm(44.72e-3), -20.0, places=3)
+        self.assertAlmostEqual(model.dbm(2 * 44.72e-3), -20.0 + 6.0206, places=3)
+
+    def test_bad_sweeps_fail(self):
+        x = np.linspace(0.0, 0.3, 41)
+        cases = {"one side of bias": (x, x), "too short": (x[:5] - 0.1, x[:5]), "shapes": (x - 0.1, x[:-1]),
+                 "not finite": (x - 0.1, np.where(x > 0.2, np.nan, x))}
+        for why, (sweep_x, sweep_y) in cases.items():
+            with self.subTest(why), self.assertRaises(model.ModelError):
+                model.taylor_coefficients(sweep_x, sweep_y)
+        with self.assertRaises(model.ModelError):
+            model.intercept_amplitude(1.0, 0.0)
+
+
+class Model(unittest.TestCase):
+
+    def test_gain_at_a_measured_code(self):
+        # 20 dB of lna, then 1.0 and 0.5 of mixer and buffer
+        self.assertAlmostEqual(model.Model(blocks()).gain_db(8), 20 + 20 * math.log10(0.5), places=6)
+
+    def test_reading_adds_the_pin_error(self):
+        found = model.Model(blocks())
+        self.assertAlmostEqual(found.reading_db() - found.gain_db(8), 0.1, places=6)
+
+    def test_current_follows_code(self):
+        found = model.Model(blocks())
+        self.assertLess(found.current_ma(0), found.current_ma(8))
+        self.assertLess(found.lna_gain_db(0), found.lna_gain_db(15))
+
+    def test_noise_by_friis(self):
+        # mixer referred to the tank: mean 2e-17 over 2 x (1.0 x 0.5)^2, then over the lna's 5^2
+        referred = 2e-17 / (2 * 0.25) / (4 * BOLTZMANN * T0 * 100)
+        self.assertAlmostEqual(model.Model(blocks()).nf_db(8), 10 * math.log10(2.0 + referred / 25), places=6)
+
+    def test_iip3_cascade(self):
+        lna = math.sqrt(4 / 3 * 2e-3 / 0.1)
+        mixer = math.sqrt(4 / 3 * 3.0 / 0.5)
+        buffer = math.sqrt(4 / 3 * 0.5 / 0.01)
+        # gate-source 2 per pin volt, mixer gates 9, tank 10, then the mixer's 1.0
+        expected = 1 / math.sqrt((2 / lna) ** 2 + (9 / mixer) ** 2 + (10 / buffer) ** 2)
+        self.assertAlmostEqual(model.Model(blocks()).iip3_dbm(), model.dbm(expected), places=4)
+
+    def test_missing_or_garbled_blocks_fail(self):
+        def without(path):
+            found = blocks()
+            *parents, last = path
+            target = found
+            for key in parents:
+                target = target[key]
+            del target[last]
+            return found
+
+        def garbled(path, value):
+            found = blocks()
+            *parents, last = path
+            target = found
+            for key in parents:
+                target = target[key]
+            target[last] = value
+            return found
+
+        cases = {
+            "no mixer": without(["mixer"]),
+            "no conversion gain": without(["mixer", "conversion_gain"]),
+            "no sweep": without(["sweeps", "buffer"]),
+            "no lna sweep": without(["linearity", 0, "lna_sweep"]),
+            "text gain": garbled(["mixer", "buffer_gain"], "0.5 V"),
+            "nan noise factor": garbled(["lna", 1, "noise_factor"], float("nan")),
+            "short sweep": garbled(["sweeps", "mixer"], {"x": [0.1, -0.1], "y": [1, -1]}),
+            "two codes": garbled(["lna"], CASE["lna"][:2]),
+        }
+        for why, found in cases.items():
+            with self.subTest(why), self.assertRaises(model.ModelError):
+                model.Model(found)
+
+    def test_iip3_only_where_swept(self):
+        with self.assertRaises(model.ModelError):
+            model.Model(blocks()).iip3_dbm(15)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.load(Path(__file__).parent / "cases" / "no_such_blocks.json")
+
+
+if __name__ == "__main__":
+    unittest.main()
