@@ -1,5 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+YIELD_JOBS ?= 7
 
 .PHONY: chain test signoff check trim-table crossings yield clean layout
 
@@ -25,7 +26,7 @@ trim-table: layout
 
 # 200 trimmed mismatch samples at 1.62 V on the extracted cores, recorded in doc/yield.rst, outside CI
 yield: layout
-	$(PYTHON) scripts/yield_record.py -j 7
+	$(PYTHON) scripts/yield_record.py -j $(YIELD_JOBS)
 
 # each block's shortest testbench at the crossings outside the locked corners, into doc/crossings.rst
 crossings: layout
