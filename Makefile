@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 PYTHON ?= python3
 YIELD_JOBS ?= 7
 
-.PHONY: chain test signoff check trim-table crossings yield clean layout
+.PHONY: chain test signoff check trim-table crossings yield plots clean layout
 
 # conversion gain at typical, mid code, on the extracted cores
 chain: layout
@@ -31,6 +31,10 @@ yield: layout
 # each block's shortest testbench at the crossings outside the locked corners, into doc/crossings.rst
 crossings: layout
 	$(PYTHON) scripts/crossings.py
+
+# the datasheet's plots from sweeps of the extracted cores and the model, into doc/plots (needs matplotlib)
+plots: layout
+	$(PYTHON) scripts/plots.py
 
 clean:
 	rm -rf build

@@ -243,6 +243,17 @@ Process corners trimmed the right way after the input change
    trimmed spread over corners and samples is 0.74 dB against 1.77 dB untrimmed (whole ``signoff run``). The
    map from the model's corners and samples is still to replace the table.
 
+A typical table cannot tell a process corner from a mismatch sample
+   The table of typical gain and pin error against code assumed that every part's reading moves with gm the
+   way a typical part's does when its code changes. A process corner also moves the pin error and the tank,
+   so the reading error and the gain error differ in ratio from part to part. The map now comes from the
+   model (``make trim-table``): model bench runs of the three process corners and 12 mismatch samples at the
+   reading's 27 C and 1.8 V give each part's reading and its gain at mid code, a least-squares fit through
+   zero gives 0.717 dB of gain correction per dB of reading error, and the typical part's model gain against
+   code turns that correction into a code. On the extracted cores the trim bench then moves ss_cold to code
+   12 and ff_hot to code 6, and the corners' trimmed gain spans 19.63 to 20.29 dB against 19.17 to 20.46 dB
+   untrimmed over the four supply and temperature points (``trim`` at each corner, ``signoff sim``).
+
 Testbenches
 -----------
 
@@ -275,6 +286,14 @@ Noise figure of the trimmed part
    temperature, so the figure is taken as 1 + (N - Ns) T / (Ns T0), with N the output noise and Ns the
    source resistors' part of it. At tt, 85 C and 1.62 V both testbenches gave 4.371 dB (``trim`` and ``noise``,
    schematic).
+
+Frozen LO phases never reached the switches
+   ``chain_noise`` set the LO sources' dc level to freeze the quad at eight phases, but the LO is AC coupled
+   through ``xclo``, so every phase ran at the crossing, where the quad splits each current evenly. The eight
+   IF noise densities were equal (3.259e-16 V²/Hz at tt), and the double-sideband estimate read 8.67 dB. The
+   testbench now holds the phases with a current source between the switch gates, scaled from the LO swing at
+   the gates in its own transient and the gate-to-gate resistance from an operating point. The densities then
+   run from 3.26e-16 to 3.83e-16 V²/Hz and the estimate is 9.05 dB (``chain_noise``, tt, extracted).
 
 Measurements
 ------------

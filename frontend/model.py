@@ -90,35 +90,61 @@ def log_quadratic_fit(x, y):
     return lambda value: float(np.polyval(coefficients, math.log(value)))
 
 
+def converted_coefficients(phases):
+    """First- and third-order coefficients that reach the IF, from the mixer frozen at lo phases from 0 to pi.
+
+    A memoryless mixer y = a1(phi) x + a3(phi) x^3 passes x to the IF through the first harmonic of each
+    coefficient over the lo period, (1/pi) times the integral of a(phi) cos(phi) over it. The phases from pi to
+    2 pi mirror those from 0 to pi.
+    """
+    phases = sorted(phases, key=lambda row: row["phase"])
+    angle = np.array([row["phase"] for row in phases])
+    if len(angle) < 3 or abs(angle[0]) > 1e-9 or abs(angle[-1] - math.pi) > 1e-9 or np.any(np.diff(angle) <= 0):
+        raise ModelError(f"the lo phases {list(angle)} do not run from 0 to pi")
+    coefficients = np.array([taylor_coefficients(row["x"], row["y"]) for row in phases])
+    weighted = coefficients * np.cos(angle)[:, None]
+    integral = np.sum((weighted[1:] + weighted[:-1]) / 2 * np.diff(angle)[:, None], axis=0)
+    return tuple(2 / math.pi * integral)
+
+
 # block results
 
-REQUIRED = {
+SCALARS = {
     "lna": ("code", "current_ma", "gain_db", "pin_error_db", "noise_factor", "emf_gain"),
-    "linearity": ("code", "gate_source_gain", "mixer_gate_gain", "tank_gain", "lna_sweep"),
-    "sweeps": ("mixer", "buffer"),
+    "linearity": ("code", "gate_source_gain", "mixer_gate_source_gain", "tank_gain", "lna_feedback", "mixer_feedback"),
     "mixer": ("conversion_gain", "buffer_gain", "if_noise"),
+    "mixer_phases": ("phase",),
 }
+SWEEPS = {"linearity": "lna_sweep", "mixer_phases": None, "buffer_sweep": None}
+
+
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def check_sweep(sweep, where):
+    if not (isinstance(sweep, dict) and isinstance(sweep.get("x"), list) and isinstance(sweep.get("y"), list)
+            and len(sweep["x"]) == len(sweep["y"]) > 8):
+        raise ModelError(f"the {where} sweep is missing or garbled")
 
 
 def check_blocks(blocks):
-    """Every block result the model needs, present, finite and positive where it must be."""
+    """Every block result the model needs, present and finite."""
     if not isinstance(blocks, dict):
         raise ModelError("block results are not a table")
-    for part, names in REQUIRED.items():
+    for part in {*SCALARS, *SWEEPS}:
         section = blocks.get(part)
         if not isinstance(section, (dict, list)) or not section:
             raise ModelError(f"no {part} results")
-        rows = section if isinstance(section, list) else [section]
-        for row in rows:
-            for name in names:
-                value = row.get(name) if isinstance(row, dict) else None
-                if part == "sweeps" or name == "lna_sweep":
-                    if not (isinstance(value, dict) and len(value.get("x", [])) == len(value.get("y", [])) > 8):
-                        raise ModelError(f"the {name} sweep is missing or garbled")
-                    continue
-                values = value if isinstance(value, list) else [value]
-                if not values or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in values):
-                    raise ModelError(f"{part}.{name} is missing or not a number: {value!r}")
+        for row in section if isinstance(section, list) else [section]:
+            if not isinstance(row, dict):
+                raise ModelError(f"a {part} result is not a table")
+            for name in SCALARS.get(part, ()):
+                values = row.get(name) if isinstance(row.get(name), list) else [row.get(name)]
+                if not values or not all(map(number, values)):
+                    raise ModelError(f"{part}.{name} is missing or not a number: {row.get(name)!r}")
+            if part in SWEEPS:
+                check_sweep(row.get(SWEEPS[part]) if SWEEPS[part] else row, part)
     if len(blocks["lna"]) < 3:
         raise ModelError("the lna needs three codes or more")
     return blocks
@@ -173,18 +199,23 @@ class Model:
     def stage_intercepts(self, code):
         """Each stage's intercept amplitude at its own input and its voltage gain to the next one's, at one code.
 
-        The LNA's input is the gate-source voltage of its input pair, and its gains are taken at the RF tone
-        from the pins.
+        The two transconductors are referred to the gate-source voltage of their devices, whose own transfer
+        comes from the swept-bias runs, the mixer's with its quad frozen over an lo period. Their source impedance feeds the third-order current back as well, which
+        lifts the intercept by |1 + T|^(1/2), with T the source voltage over the gate-source voltage at the RF
+        tone. Gains between stages are taken at the RF tone from the pins, then the mixer's conversion gain.
         """
         rows = [row for row in self.blocks["linearity"] if row["code"] == code]
         if len(rows) != 1:
             raise ModelError(f"no linearity results at code {code}")
-        row, sweeps = rows[0], self.blocks["sweeps"]
-        own = {name: intercept_amplitude(*taylor_coefficients(sweep["x"], sweep["y"]))
-               for name, sweep in (("lna", row["lna_sweep"]), ("mixer", sweeps["mixer"]), ("buffer", sweeps["buffer"]))}
+        row, buffer = rows[0], self.blocks["buffer_sweep"]
+        own = {
+            "lna": intercept_amplitude(*taylor_coefficients(row["lna_sweep"]["x"], row["lna_sweep"]["y"])),
+            "mixer": intercept_amplitude(*converted_coefficients(self.blocks["mixer_phases"])),
+            "buffer": intercept_amplitude(*taylor_coefficients(buffer["x"], buffer["y"])),
+        }
         return [
-            (own["lna"], row["mixer_gate_gain"] / row["gate_source_gain"]),
-            (own["mixer"], row["tank_gain"] / row["mixer_gate_gain"] * self.mixer_gain),
+            (own["lna"] * math.sqrt(row["lna_feedback"]), row["mixer_gate_source_gain"] / row["gate_source_gain"]),
+            (own["mixer"] * math.sqrt(row["mixer_feedback"]), row["tank_gain"] / row["mixer_gate_source_gain"] * self.mixer_gain),
             (own["buffer"], self.buffer_gain),
         ], row["gate_source_gain"]
 

@@ -17,6 +17,7 @@ PROBES = ROOT / "benches" / "model_probes.inc"
 LO_HZ = 2.41e9
 LNA_CODES = (0, 4, 8, 12, 15)
 LINEARITY_CODES = (8, 15)
+LINEARITY_GAINS = ("gate_source_gain", "mixer_gate_source_gain", "tank_gain", "lna_feedback", "mixer_feedback")
 
 # differential swept-bias ranges, in amperes into each stage's input
 SWEEPS = {
@@ -29,9 +30,15 @@ SWEEP_POINTS = 41
 # steering current that holds the switch quad at one lo phase, per volt across the lo gates
 STEER_PROBE_A = 10e-6
 FROZEN_PHASES = 8
+LO_PHASES = 16
 
 # tank drive of the mixer-only run, near the tank swing of a -40 dBm tone
 TANK_DRIVE_A = 35e-6
+
+GATE_SOURCE = {
+    "lna": "v(xdut.xlna.g_p) - v(xdut.xlna.s_p) - v(xdut.xlna.g_n) + v(xdut.xlna.s_n)",
+    "mixer": "v(xdut.xmixer.g_p) - v(xdut.xmixer.s_p) - v(xdut.xmixer.g_n) + v(xdut.xmixer.s_n)",
+}
 
 NODES = {
     "tank": "v(xdut.lna_p) - v(xdut.lna_n)",
@@ -82,14 +89,19 @@ class ModelBench:
         current = self.values(["lna_current_ma"], "op",
                               "let lna_current_ma = (l.xdut.xlna.xls_p.l1#branch + l.xdut.xlna.xls_n.l1#branch) * 1e3")
         gains = self.values(
-            ["tank_gain", "emf_gain", "pin_gain", "gate_source_gain", "mixer_gate_gain"],
+            ["tank_gain", "emf_gain", "pin_gain", "gate_source_gain", "mixer_gate_source_gain", "lna_feedback", "mixer_feedback"],
             f"ac lin 1 {RF_HZ} {RF_HZ}",
             "let pin = v(rf_p) - v(rf_n)",
             "let tank_gain = mag((v(xdut.lna_p) - v(xdut.lna_n)) / pin)",
             "let emf_gain = mag(v(xdut.lna_p) - v(xdut.lna_n))",
             "let pin_gain = mag(2 * pin)",
-            "let gate_source_gain = mag((v(xdut.xlna.g_p) - v(xdut.xlna.s_p) - v(xdut.xlna.g_n) + v(xdut.xlna.s_n)) / pin)",
-            "let mixer_gate_gain = mag((v(xdut.xmixer.g_p) - v(xdut.xmixer.g_n)) / pin)")
+            f"let lna_gs = {GATE_SOURCE['lna']}",
+            f"let mixer_gs = {GATE_SOURCE['mixer']}",
+            "let gate_source_gain = mag(lna_gs / pin)",
+            "let mixer_gate_source_gain = mag(mixer_gs / pin)",
+            # series feedback 1 + T, with T the source voltage over the gate-source voltage
+            "let lna_feedback = mag(1 + (v(xdut.xlna.s_p) - v(xdut.xlna.s_n)) / lna_gs)",
+            "let mixer_feedback = mag(1 + (v(xdut.xmixer.s_p) - v(xdut.xmixer.s_n)) / mixer_gs)")
         self.run("destroy all")
         noise = self.values(["onoise_spectrum", "onoise_rrf_p", "onoise_rrf_n"],
                             f"noise v(xdut.lna_p, xdut.lna_n) vrf_p lin 1 {RF_HZ} {RF_HZ} 1")
@@ -122,15 +134,22 @@ class ModelBench:
 
     def lna_sweep(self, code):
         self.point(code)
-        return self.sweep("lna", "v(xdut.xlna.g_p) - v(xdut.xlna.s_p) - v(xdut.xlna.g_n) + v(xdut.xlna.s_n)",
-                          "l.xdut.xlna.xls_p.l1#branch - l.xdut.xlna.xls_n.l1#branch")
+        return self.sweep("lna", GATE_SOURCE["lna"], "l.xdut.xlna.xls_p.l1#branch - l.xdut.xlna.xls_n.l1#branch")
 
-    def sweeps(self, steer):
+    def buffer_sweep(self):
         self.point(MID_CODE)
-        found = {"buffer": self.sweep("buffer", NODES["mixer_out"], NODES["if"])}
-        # the quad held at one phase, so that the pair's current reaches one load side
-        self.point(MID_CODE, steer=steer)
-        found["mixer"] = self.sweep("mixer", "v(xdut.xmixer.g_p) - v(xdut.xmixer.g_n)", NODES["mixer_out"])
+        return self.sweep("buffer", NODES["mixer_out"], NODES["if"])
+
+    def mixer_sweeps(self, lo_swing, ohms):
+        """The transconductor pair's transfer to the mixer output with the quad frozen at phases of one lo period.
+
+        Phases from 0 to pi cover every lo level once; the rest of the period mirrors them.
+        """
+        found = []
+        for step in range(LO_PHASES // 2 + 1):
+            phase = 2 * math.pi * step / LO_PHASES
+            self.point(MID_CODE, steer=f"{lo_swing * math.cos(phase) / ohms:.6e}")
+            found.append({"phase": phase, **self.sweep("mixer", GATE_SOURCE["mixer"], NODES["mixer_out"])})
         self.point(MID_CODE, steer=0)
         return found
 
@@ -161,12 +180,15 @@ class ModelBench:
         mixer_out = self.amplitude(found, "mixer_out", IF_HZ)
         return mixer_out / tank, self.amplitude(found, "intermediate", IF_HZ) / mixer_out
 
-    def frozen_noise(self, lo_swing):
-        """IF noise of the mixer and buffer with the quad frozen at phases over half an lo period."""
+    def lo_ohms(self):
+        """Resistance between the switch gates, which turns a steering current into an lo level."""
         self.point(MID_CODE, steer=STEER_PROBE_A)
         held = self.values(["lo_held"], "op", "let lo_held = v(xdut.xmixer.lo_gate_p) - v(xdut.xmixer.lo_gate_n)")
         self.run("destroy all")
-        ohms = held["lo_held"] / STEER_PROBE_A
+        return held["lo_held"] / STEER_PROBE_A
+
+    def frozen_noise(self, lo_swing, ohms):
+        """IF noise of the mixer and buffer with the quad frozen at phases over half an lo period."""
         noise = []
         for phase in range(FROZEN_PHASES):
             level = lo_swing * math.sin(math.pi * phase / FROZEN_PHASES)
@@ -175,7 +197,7 @@ class ModelBench:
             self.run("destroy all")
             noise.append(found["onoise_spectrum"] ** 2)
         self.point(MID_CODE, steer=0)
-        return noise, ohms
+        return noise
 
     def blocks(self):
         lna, linearity = [], []
@@ -183,20 +205,21 @@ class ModelBench:
             row, gains = self.lna_at(code)
             lna.append(row)
             if code in LINEARITY_CODES:
-                linearity.append({"code": code, **{name: gains[name] for name in ("gate_source_gain", "mixer_gate_gain", "tank_gain")},
+                linearity.append({"code": code, **{name: gains[name] for name in LINEARITY_GAINS},
                                   "lna_sweep": self.lna_sweep(code)})
         chain_gain_db, lo_swing = self.chain_run()
         conversion, buffer = self.mixer_run()
-        noise, lo_ohms = self.frozen_noise(lo_swing)
-        steer = lo_swing / lo_ohms
+        ohms = self.lo_ohms()
         return {
             "corner": os.environ.get("SIGNOFF_CORNER", ""),
             "vdd": self.vdd,
             "temp": self.temp,
             "lna": lna,
             "linearity": linearity,
-            "mixer": {"conversion_gain": conversion, "buffer_gain": buffer, "if_noise": noise, "lo_swing": lo_swing},
-            "sweeps": self.sweeps(steer),
+            "mixer": {"conversion_gain": conversion, "buffer_gain": buffer, "if_noise": self.frozen_noise(lo_swing, ohms),
+                      "lo_swing": lo_swing},
+            "mixer_phases": self.mixer_sweeps(lo_swing, ohms),
+            "buffer_sweep": self.buffer_sweep(),
             "chain": {"gain_db": chain_gain_db},
         }
 

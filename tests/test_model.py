@@ -17,10 +17,21 @@ def odd_stage(first, third, reach):
     return {"x": list(x), "y": list(first * x + 0.1 * first * x ** 2 / reach + third * x ** 3)}
 
 
+def hard_switched(first, third, reach, steps=8):
+    """The mixer at lo phases 0 to pi, its output sign following the lo."""
+    rows = []
+    for step in range(steps + 1):
+        phase = math.pi * step / steps
+        sign = np.sign(round(math.cos(phase), 12))
+        rows.append({"phase": phase, **odd_stage(sign * first, sign * third, reach)})
+    return rows
+
+
 def blocks():
     found = copy.deepcopy(CASE)
     found["linearity"][0]["lna_sweep"] = odd_stage(2e-3, -0.1, 0.1)
-    found["sweeps"] = {"mixer": odd_stage(3.0, -0.5, 0.3), "buffer": odd_stage(0.5, -0.01, 0.5)}
+    found["mixer_phases"] = hard_switched(3.0, -0.5, 0.3)
+    found["buffer_sweep"] = odd_stage(0.5, -0.01, 0.5)
     return found
 
 
@@ -69,6 +80,22 @@ class Nonlinearity(unittest.TestCase):
         self.assertAlmostEqual(model.dbm(44.72e-3), -20.0, places=3)
         self.assertAlmostEqual(model.dbm(2 * 44.72e-3), -20.0 + 6.0206, places=3)
 
+    def test_hard_switching_keeps_the_ratio(self):
+        first, third = model.converted_coefficients(hard_switched(3.0, -0.5, 0.3))
+        self.assertAlmostEqual(first / third, 3.0 / -0.5, places=6)
+        self.assertAlmostEqual(first, 4 / math.pi * 3.0, delta=0.02 * 3.0)
+
+    def test_soft_switching_weighs_by_the_lo(self):
+        # a1 = 2 cos(phi) passes 2 in full, and a3 = cos(phi)^3 passes 3/4 of itself
+        rows = []
+        for step in range(9):
+            phase = math.pi * step / 8
+            x = np.linspace(-0.2, 0.2, 41)
+            rows.append({"phase": phase, "x": list(x), "y": list(2 * math.cos(phase) * x + math.cos(phase) ** 3 * x ** 3)})
+        first, third = model.converted_coefficients(rows)
+        self.assertAlmostEqual(first, 2.0, places=6)
+        self.assertAlmostEqual(third, 0.75, delta=0.01)
+
     def test_bad_sweeps_fail(self):
         x = np.linspace(0.0, 0.3, 41)
         cases = {"one side of bias": (x, x), "too short": (x[:5] - 0.1, x[:5]), "shapes": (x - 0.1, x[:-1]),
@@ -101,10 +128,11 @@ class Model(unittest.TestCase):
         self.assertAlmostEqual(model.Model(blocks()).nf_db(8), 10 * math.log10(2.0 + referred / 25), places=6)
 
     def test_iip3_cascade(self):
-        lna = math.sqrt(4 / 3 * 2e-3 / 0.1)
-        mixer = math.sqrt(4 / 3 * 3.0 / 0.5)
+        # own intercepts lifted by the square root of 1 + T: 2 for the lna, 1.5 for the mixer
+        lna = math.sqrt(4 / 3 * 2e-3 / 0.1) * 2
+        mixer = math.sqrt(4 / 3 * 3.0 / 0.5) * 1.5
         buffer = math.sqrt(4 / 3 * 0.5 / 0.01)
-        # gate-source 2 per pin volt, mixer gates 9, tank 10, then the mixer's 1.0
+        # gate-source 2 per pin volt, mixer gate-source 9, tank 10, then the mixer's 1.0
         expected = 1 / math.sqrt((2 / lna) ** 2 + (9 / mixer) ** 2 + (10 / buffer) ** 2)
         self.assertAlmostEqual(model.Model(blocks()).iip3_dbm(), model.dbm(expected), places=4)
 
@@ -130,16 +158,18 @@ class Model(unittest.TestCase):
         cases = {
             "no mixer": without(["mixer"]),
             "no conversion gain": without(["mixer", "conversion_gain"]),
-            "no sweep": without(["sweeps", "buffer"]),
+            "no buffer sweep": without(["buffer_sweep"]),
+            "no mixer phases": without(["mixer_phases"]),
+            "phases short of pi": garbled(["mixer_phases"], hard_switched(3.0, -0.5, 0.3)[:-1]),
             "no lna sweep": without(["linearity", 0, "lna_sweep"]),
             "text gain": garbled(["mixer", "buffer_gain"], "0.5 V"),
             "nan noise factor": garbled(["lna", 1, "noise_factor"], float("nan")),
-            "short sweep": garbled(["sweeps", "mixer"], {"x": [0.1, -0.1], "y": [1, -1]}),
+            "short sweep": garbled(["buffer_sweep"], {"x": [0.1, -0.1], "y": [1, -1]}),
             "two codes": garbled(["lna"], CASE["lna"][:2]),
         }
         for why, found in cases.items():
             with self.subTest(why), self.assertRaises(model.ModelError):
-                model.Model(found)
+                model.Model(found).iip3_dbm()
 
     def test_iip3_only_where_swept(self):
         with self.assertRaises(model.ModelError):

@@ -1,0 +1,34 @@
+input reflection of the rf pins against frequency, written for the datasheet plot
+.include ../circuits/frontend.spice
+
+.param code=8
+
+xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 vdd 0 frontend
+vsupply vdd 0 {vdd}
+
+* one volt of differential emf, 50 ohms a pin
+vrf_p rf_src_p 0 dc 0 ac 0.5
+vrf_n rf_src_n 0 dc 0 ac 0.5 180
+rrf_p rf_src_p rf_p 50
+rrf_n rf_src_n rf_n 50
+
+rlo_p lo_p 0 50
+rlo_n lo_n 0 50
+
+.include code_pins.inc
+
+.include if_loads.inc
+
+.control
+save rf_p rf_n
+ac lin 301 2.3g 2.6g
+
+* reflection at 100 ohms differential is 2 vpin / vemf - 1
+let reflection = 2 * (v(rf_p) - v(rf_n)) - 1
+let s11_curve = db(reflection)
+meas ac s11_db max s11_curve from=2.40g to=2.48g
+set wr_singlescale
+set wr_vecnames
+wrdata s11_curve.txt reflection
+.endc
+.end
