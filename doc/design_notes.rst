@@ -254,6 +254,23 @@ A typical table cannot tell a process corner from a mismatch sample
    12 and ff_hot to code 6, and the corners' trimmed gain spans 19.63 to 20.29 dB against 19.17 to 20.46 dB
    untrimmed over the four supply and temperature points (``trim`` at each corner, ``signoff sim``).
 
+Model
+-----
+
+Model IIP3 above the two-tone transient
+   The model first took the mixer's third-order coefficient from its transfer with the quad held at one lo
+   phase, and put the chain at -11.6 dBm at typical. A two-tone transient of the chain gives -17.1 dBm at
+   -40 dBm a tone and -16.8 dBm at -35 dBm, with products rising 2.84 dB a dB (``two_tone``, tt, extracted).
+   Read stage by stage in the same transient, the tank's products put the LNA at -7.1 dBm and the mixer
+   output's put the chain at -17.1 dBm, so the gap lies in the mixer. Two changes to the model did not close
+   it. Referring both transconductors to their gate-source voltage, with the series feedback of their source
+   impedance at the RF tone, gave -11.59 dBm. Taking the mixer's coefficients as the first lo harmonic of its
+   transfer with the quad frozen at 9 phases over half an lo period gave -11.75 dBm (``model``, tt, extracted).
+   Doubling the LO raised the transient's figure to -15.0 dBm, so incomplete switching is part of the gap.
+   The rest is taken to be charge on the quad, source and tail nodes at 2.4 GHz, which no dc run sees. The
+   model keeps the specification's method and reads 5.4 dB high at typical, so the row ``iip3_two_tone``
+   holds the transistors to the same -20 dBm at every corner.
+
 Testbenches
 -----------
 
@@ -297,6 +314,16 @@ Frozen LO phases never reached the switches
 
 Measurements
 ------------
+
+Chain IIP3 from a two-tone transient
+   Two equal tones at 2.395 and 2.400 GHz with the LO at 2.41 GHz put the fundamentals at 15 and 10 MHz and
+   the third-order products at 20 and 5 MHz, every one a multiple of 5 MHz, so a 200 ns window from 50 to
+   250 ns holds whole periods of all of them. The chain's gain falls 0.6 dB with two tones of -30 dBm each and
+   1.7 dB at -25 dBm, so the testbench runs -40 and -35 dBm, where it moves 0.15 dB. The intercept is referred
+   to the pin voltage at 100 ohms. The pins see 0.87 dB less than the available power, so the available-power
+   figure is 0.87 dB higher. With one tone the 5 MHz bin still reads 8.6 uV at -40 dBm, because the bias
+   settles with a time constant near 200 ns, and the figure at -40 dBm is good to about 0.2 dB (``two_tone``,
+   tt, extracted).
 
 Resistor noise
    One ``.noise`` run of a res_high_po (W = 0.35, L = 20, about 21 kohm) against an ideal resistor of the same
