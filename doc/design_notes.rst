@@ -490,9 +490,12 @@ crossings`` (``scripts/crossings.py``, ``signoff sim`` of ``crossings/frontend.t
 
 .. include:: crossings.rst
 
-One case misses a row. At slow process, 85 C and 1.62 V the LNA noise figure at code 0 is 6.03 dB (5.04 dB at
-code 8), against 6 dB. A slow part reads low and is trimmed up (ss_cold to code 11 in the whole sign-off run),
-and the trimmed part's own figure over 1.62 and 1.98 V by -40 and 85 C is 4.80 dB at most at the corners and
-4.45 dB over the mismatch samples (``noise_figure_trimmed`` rows). The case is listed on ``signoff/pending``.
+One case misses a row at a code that no slow part is trimmed to. At slow process, 85 C and 1.62 V the LNA
+noise figure at code 0 is 6.03 dB, against 6 dB. It is 5.46 dB at code 4, 5.34 dB at code 5 and 5.04 dB at code 8
+(``noise`` at the ss_hot crossing, extracted). A slow part reads low and is trimmed up: the model puts the slow
+process 0.53 dB below the typical reading at 27 C and 1.8 V, the first 35 samples of the yield run spread the
+reading by 0.40 dB (one sigma), and code 0 needs a reading 1.49 dB above the typical one, more than five sigma
+above a slow part's. Within three sigma a slow part takes codes 5 to 15. The case stays in the table as a miss
+and is not a row.
 Everything else holds: chain gain 19.17 dB or more at code 8, S11 -12.6 dB or better, saturation margins 140 mV
 or more, load drop 331 mV at most, start-up at both ramps, and the trim ratio within 0.9%.

@@ -200,3 +200,34 @@ shortest testbench, run afterwards on the extracted cores, are in the design not
        gain the two-port is passive and mu falls towards 1 from above, so the least value always lies at the
        top of the sweep. It is accepted there only when the two-port is passive over the top decade.
      - ``stability_codes`` and ``stability_common_mode`` (codes 0, 8 and 15)
+
+Fourth review
+-------------
+
+These cases were run against the model once it was built, on the extracted cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The model's chain IIP3 at typical is -11.75 dBm, and a two-tone transient of the chain gives -17.1 dBm.
+       The mixer holds the gap: its third-order coefficients come from dc runs, which miss the quad's
+       incomplete switching and the charge on its nodes at 2.4 GHz. A model figure 5.4 dB high could pass a
+       chain whose transistors miss -20 dBm.
+     - serious
+     - The model keeps the specification's method, and a row of the project's own holds the transistors' two-tone
+       IIP3 to the same limit at every corner.
+     - ``iip3_two_tone`` (``two_tone`` at the three corners), ``iip3`` and ``iip3_top_code`` (``model``)
+   * - 22
+     - The chain's double-sideband noise estimate froze the quad by setting the LO sources' dc level, which
+       never reaches the AC-coupled switch gates, so all eight phases ran at the crossing and the estimate read
+       0.38 dB low at typical.
+     - minor
+     - A current between the switch gates freezes each phase, scaled from the LO swing at the gates.
+     - ``chain_dsb_noise_figure`` (``chain_noise``), the model's noise figure (``model``)

@@ -32,6 +32,19 @@ def load_table(path=TABLE):
     return typical, slope, shifts
 
 
+def correction_slope(parts, typical):
+    """Gain change that restores the typical part's gain per dB of reading error, least squares through zero.
+
+    Each part and the typical one are (reading, gain at mid code), in dB.
+    """
+    errors = [reading - typical[0] for reading, _ in parts]
+    needed = [typical[1] - gain for _, gain in parts]
+    spread = sum(error * error for error in errors)
+    if not spread > 0 or not all(map(math.isfinite, [*errors, *needed])):
+        raise TrimError("the parts' readings do not spread about the typical one")
+    return -sum(error * need for error, need in zip(errors, needed)) / spread
+
+
 def reading_gain_db(reading):
     """Chain gain implied by one IF amplitude (peak differential volts), as if the pins were matched."""
     if reading is None:

@@ -6,8 +6,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/frontend.toml"
 OUT = ROOT / "build" / "trim_table"
@@ -15,6 +13,7 @@ READ_AT = ["--at", "temp=27", "--at", "vdd=1.8"]
 
 sys.path.insert(0, str(ROOT))
 from frontend.model import CODES, MID_CODE, Model, ModelError  # noqa: E402
+from frontend.trim import correction_slope  # noqa: E402
 
 
 def model_runs(corner, out, jobs, samples=0, reuse=False):
@@ -40,13 +39,6 @@ def model_runs(corner, out, jobs, samples=0, reuse=False):
     return found, " ".join(command[1:])
 
 
-def slope(models, typical):
-    """Gain change that restores the typical part's gain, per dB of reading error, least squares through zero."""
-    error = np.array([model.reading_db() - typical.reading_db() for model in models])
-    needed = np.array([typical.gain_db(MID_CODE) - model.gain_db(MID_CODE) for model in models])
-    return float(-(error @ needed) / (error @ error))
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--samples", type=int, default=12)
@@ -68,7 +60,8 @@ def main():
         "generated_by": "scripts/make_trim_table.py from the model (frontend/model.py) of each model bench run, "
                         "drawn cores extracted: signoff " + "; signoff ".join(commands),
         "typical_reading_db": round(typical.reading_db(), 4),
-        "gain_per_reading_db": round(slope(list(runs.values()), typical), 4),
+        "gain_per_reading_db": round(correction_slope([(model.reading_db(), model.gain_db(MID_CODE)) for model in runs.values()],
+                                                      (typical.reading_db(), typical.gain_db(MID_CODE))), 4),
         "gain_shift_db": {str(code): round(typical.gain_db(code) - typical.gain_db(MID_CODE), 4) for code in CODES},
         "runs": {name: {"reading_db": round(model.reading_db(), 4), "gain_db": round(model.gain_db(MID_CODE), 4)}
                  for name, model in runs.items()},

@@ -41,6 +41,18 @@ class Procedure(unittest.TestCase):
         self.assertEqual(trim.pick_code(reading, TABLE), 10)
         self.assertEqual(trim.pick_code(reading, (typical, 1.0, shifts)), 12)
 
+    def test_correction_slope(self):
+        # parts whose gain error is 0.7 of their reading error, either side of typical
+        parts = [(19.5, 20.35), (18.5, 19.65), (19.0, 20.0), (20.0, 20.7)]
+        self.assertAlmostEqual(trim.correction_slope(parts, (19.0, 20.0)), 0.7, places=9)
+        # a part that reads high but has low gain pulls the slope down, not up
+        self.assertLess(trim.correction_slope(parts + [(19.5, 19.9)], (19.0, 20.0)), 0.7)
+
+    def test_correction_slope_needs_spread(self):
+        for parts in ([], [(19.0, 20.0)], [(float("nan"), 20.0), (19.5, 20.3)]):
+            with self.subTest(parts), self.assertRaises(trim.TrimError):
+                trim.correction_slope(parts, (19.0, 20.0))
+
     def test_product_table_reads(self):
         typical, slope, shifts = trim.load_table()
         self.assertEqual(len(shifts), 16)

@@ -93,12 +93,14 @@ gate line below the shift.
 
 The production reading is the differential IF amplitude in volts (peak) with a -40 dBm tone at 2.40 GHz from a
 100 ohm differential source, at 27 C, 1.8 V and code 8. `frontend.trim.pick_code(reading)` returns the code. A
-source-referred reading moves with 20 log|1 + S11| as well as with the pin-referred gain, and both follow the
-LNA's gm, so the procedure's table holds the typical gain and the typical pin error at every code. The
-procedure returns the code that brings the part's reading back to the typical part's reading at mid code,
-which restores the typical gm. It refuses a missing, non-finite, zero or negative reading, and one whose implied
-error lies more than 1 dB beyond the codes' reach. Its table, `frontend/trim_table.json`, is written by
-`make trim-table` from typical runs of the `lna_gain` and `chain` testbenches.
+source-referred reading moves with 20 log|1 + S11| as well as with the pin-referred gain, and a process corner
+moves the two in another ratio than a mismatch sample does, so the map from reading to code comes from the
+model. Model runs of the three process corners and 12 mismatch samples at 27 C and 1.8 V give 0.717 dB of gain
+correction per dB of reading error (a least-squares fit), and the typical part's model gain against code turns
+the correction into the code whose gain lies nearest. The procedure refuses a missing, non-finite, zero or
+negative reading, and one whose implied correction lies more than 1 dB beyond the codes' reach. Its table,
+`frontend/trim_table.json`, is written by `make trim-table`. The datasheet (`doc/datasheet.rst`) gives the
+procedure as production test runs it.
 
 ## Set-up and test
 
@@ -125,7 +127,10 @@ make check
 on a clean clone of commit 94a454c; one extracted chain transient takes 45 CPU seconds, three times the
 schematic's. The corners and limits in `signoff/corners.toml` and `signoff/frontend.limits.toml` are copies of
 the project's lock and are never edited; `signoff lock` compares them, and refreshing them is a maintenance
-step. `make trim-table` rewrites the procedure's table, and `make crossings` reruns the crossings table.
+step. Three longer runs stay outside CI and record their results: `make trim-table` rewrites the procedure's
+table, `make crossings` reruns the crossings table, and `make yield` runs the 200-sample Monte Carlo at 1.62 V
+into `doc/yield.rst`. `make plots` redraws the datasheet's plots in `doc/plots/`; it needs matplotlib
+(`python3 -m pip install matplotlib`), which nothing else uses.
 
 ## Layout of the repository
 
@@ -135,7 +140,8 @@ step. `make trim-table` rewrites the procedure's table, and `make crossings` rer
 | `benches/` | ngspice testbenches, one analysis set a deck; `sense_devices.inc` reads saturation margins from labelled nets |
 | `layout/` | `draw.py`, the klayout.db script that draws the three cells into `build/gds`, and `picture.py` for `doc/layout.png` |
 | `crossings/` | the crossing corners and the configurations that `scripts/crossings.py` runs outside CI |
-| `frontend/` | measurements, the trim procedure and the trim testbench |
+| `frontend/` | measurements, the numpy model and its testbench, the trim procedure and its testbench, the yield testbench |
+| `yield/` | the configuration of the 200-sample yield run, outside CI |
 | `signoff/` | the sign-off configurations (the chain and the three drawn cells), the locked limits and corners, and `pending` |
 | `tests/` | unit tests, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design review, design notes with the crossings table, and the layout picture |
+| `doc/` | datasheet, design review, design notes with the crossings table, the yield record, the layout picture and the datasheet's plots |
