@@ -251,8 +251,8 @@ A typical table cannot tell a process corner from a mismatch sample
    reading's 27 C and 1.8 V give each part's reading and its gain at mid code, a least-squares fit through
    zero gives 0.717 dB of gain correction per dB of reading error, and the typical part's model gain against
    code turns that correction into a code. On the extracted cores the trim bench then moves ss_cold to code
-   12 and ff_hot to code 6, and the corners' trimmed gain spans 19.63 to 20.29 dB against 19.17 to 20.46 dB
-   untrimmed over the four supply and temperature points (``trim`` at each corner, ``signoff sim``).
+   12 and ff_hot to code 5, and the corners' trimmed gain spans 19.71 to 20.34 dB against 19.23 to 20.60 dB
+   untrimmed over the four supply and temperature points (``trim``, whole ``signoff run`` of commit 3e6ed14).
 
 Model
 -----
@@ -291,7 +291,7 @@ Saturation margins unreadable on the extracted cores
 
 Stability minimum never inside the sweep
    Swept to 10 GHz, mu was still falling. Above its last gain, near 2.5 to 6 GHz, the LNA two-port is passive
-   and mu equals 1/|S22|, which creeps towards 1 from above as the output becomes a lossless capacitor, so the
+   and mu equals 1/\|S22\|, which creeps towards 1 from above as the output becomes a lossless capacitor, so the
    least value lies at the top of any sweep (1.0026 at 10 THz in a scratch run). The testbench sweeps a
    four-port to 100 GHz and forms the 100 ohm differential and 25 ohm common-mode two-ports. A least value at
    the last point is accepted only where the two-port is passive over the top decade, since a passive two-port
@@ -493,8 +493,8 @@ crossings`` (``scripts/crossings.py``, ``signoff sim`` of ``crossings/frontend.t
 One case misses a row at a code that no slow part is trimmed to. At slow process, 85 C and 1.62 V the LNA
 noise figure at code 0 is 6.03 dB, against 6 dB. It is 5.46 dB at code 4, 5.34 dB at code 5 and 5.04 dB at code 8
 (``noise`` at the ss_hot crossing, extracted). A slow part reads low and is trimmed up: the model puts the slow
-process 0.53 dB below the typical reading at 27 C and 1.8 V, the first 35 samples of the yield run spread the
-reading by 0.40 dB (one sigma), and code 0 needs a reading 1.49 dB above the typical one, more than five sigma
+process 0.53 dB below the typical reading at 27 C and 1.8 V, the 200 samples of the yield run spread the
+reading by 0.36 dB (one sigma), and code 0 needs a reading 1.49 dB above the typical one, more than five sigma
 above a slow part's. Within three sigma a slow part takes codes 5 to 15. The case stays in the table as a miss
 and is not a row.
 Everything else holds: chain gain 19.17 dB or more at code 8, S11 -12.6 dB or better, saturation margins 140 mV

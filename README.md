@@ -34,21 +34,26 @@ inductors, reference and IF buffer are simulated from their schematics.
 ## Results
 
 Every transistor figure below comes from one whole `signoff run signoff/frontend.toml` on a clean clone of
-commit 94a454c, with `lna_core`, `mixer_core` and `trim_mirror` simulated from their extracted layouts
+commit 3e6ed14, with `lna_core`, `mixer_core` and `trim_mirror` simulated from their extracted layouts
 (capacitance only) and the reference and IF buffer from their schematics. The testbench that made each figure
-is named. Corners are tt (1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, res and cap high) and ff_hot (fast,
-1.98 V, 85 C, res and cap low); mismatch samples are at tt.
+is named, and model figures say so. Corners are tt (1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, res and cap
+high) and ff_hot (fast, 1.98 V, 85 C, res and cap low); mismatch samples are at tt.
 
 | Figure | Limit | Result | Worst at | Testbench |
 |---|---|---|---|---|
 | Conversion gain, mid code, typical | at least 14 dB | 19.99 dB | tt | `chain` |
-| Conversion gain after trim, corners (1.62 and 1.98 V by -40 and 85 C each) | at least 14 dB | 19.60 to 20.34 dB | ss_cold | `trim` |
-| Conversion gain after trim, 8 mismatch samples | at least 14 dB | 19.61 to 20.15 dB | sample 3 | `trim` |
-| Trimmed gain spread, corners and samples | at most 2 dB | 0.74 dB (untrimmed 1.77 dB) | | `trim` |
+| Conversion gain after trim, corners (1.62 and 1.98 V by -40 and 85 C each) | at least 14 dB | 19.71 to 20.34 dB | ss_cold | `trim` |
+| Conversion gain after trim, 8 mismatch samples | at least 14 dB | 19.61 to 20.16 dB | sample 3 | `trim` |
+| Trimmed gain spread, corners and samples | at most 2 dB | 0.73 dB (untrimmed 1.77 dB) | | `trim` |
+| Trimmed gain spread, corners alone (own goal) | no wider than untrimmed | 0.63 dB (untrimmed 1.37 dB) | | `trim` |
 | S11, 2.40 to 2.48 GHz, every code | at most -8 dB | -13.9 dB | ss_cold, code 0 | `s11` |
 | LNA noise figure at 2.44 GHz | at most 6 dB | 3.69 to 3.80 dB | tt | `noise` |
 | LNA noise figure, 85 C, 1.62 and 1.98 V, slow and typical (own row) | at most 6 dB | 4.31 to 5.04 dB | ss_cold, 85 C, 1.62 V | `noise` |
-| LNA noise figure of the trimmed part at its code, corners and samples (own rows) | at most 6 dB | 4.80 dB | ss_cold, 85 C | `trim` |
+| LNA noise figure of the trimmed part at its code, corners and samples (own rows) | at most 6 dB | 4.73 dB | ss_cold, 85 C | `trim` |
+| Chain IIP3, mid code (model) | at least -20 dBm | -13.11 dBm | ss_cold | `model` |
+| Chain IIP3, code 15 (model, own row) | at least -20 dBm | -13.17 dBm | ss_cold | `model` |
+| Chain IIP3, two tones of -40 dBm, at the pins (own row) | at least -20 dBm | -17.11 dBm | tt | `two_tone` |
+| Model against transistors, conversion gain at mid code | within 1 dB | 0.07 dB | ss_cold | `model` |
 | LNA stability, least mu to 100 GHz, differential and common mode, codes 0, 8 and 15 | at least 1 | 1.0091 | ss_cold, code 0, 100 GHz | `stability` |
 | Supply power, 1.8 V, 27 C, typical | at most 5 mW | 3.79 mW | tt | `power` |
 | Start-up, reference current after 10 us and 1 ms ramps over its designed value, 10 samples | at least 0.95 | 1.000 | ss_cold | `startup` |
@@ -57,12 +62,16 @@ is named. Corners are tt (1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, res and ca
 | Start-up circuit current after the ramps, 10 samples (own row) | under 1 uA | 1.35 nA | ss_cold | `startup` |
 | Tank peak, code 8 (own row) | 2.40 to 2.48 GHz | 2.41 to 2.465 GHz | ss_cold | `lna_gain` |
 | Gain rise from 1.62 to 1.98 V, typical, code 8 (own row) | at most 0.3 dB | 0.310 dB, open | tt | `trim` |
-| Chain IIP3 | at least -20 dBm | not built yet (model) | | |
-| Model against transistors, gain | within 1 dB | not built yet (model) | | |
-| Chain DSB noise figure (stretch, an estimate from .noise at frozen LO phases) | at most 12 dB | 8.33 to 8.67 dB | tt | `chain_noise` |
+| Chain DSB noise figure (stretch, an estimate from .noise at frozen LO phases) | at most 12 dB | 8.72 to 9.23 dB | ff_hot | `chain_noise` |
+| Yield, 200 trimmed samples at 1.62 V, -40 and 85 C (stretch) | at least 99% | 200 of 200 (100%), gain 19.61 dB and margin 81.3 mV at worst | seeds 3 and 45 | `make yield` on acd6f1a |
+
+The planted faults are caught in the same run: with the reference's start-up kick tied to ground the part does
+not start (`startup`), and with the mixer's degeneration resistor drawn with w and l swapped the model's chain
+IIP3 falls under -20 dBm (`model`). The model reads 5.4 dB above the two-tone transient at typical, because its
+third-order coefficients come from dc runs, so the transistors' two-tone IIP3 is held to the limit as well.
 
 The drawn cells pass DRC (the kit's KLayout deck and Magic's rules) and LVS, and each holds one row of its
-own on its extracted netlist at the three corners, from the same run:
+own on its extracted netlist at the three corners, from the run of commit 94a454c (the cells are unchanged since):
 
 | Cell | Row | Limit | Result | Testbench |
 |---|---|---|---|---|
@@ -70,10 +79,10 @@ own on its extracted netlist at the three corners, from the same run:
 | `mixer_core` | share of a transconductor's current that the quad steers to its output, LO static | at least 99% | 99.999% | `mixer_core` |
 | `trim_mirror` | output over input current against (19 + code)/5, codes 0, 8 and 15 | within 1% | 0.90% | `trim_mirror` |
 
-The open rows and the parts not built yet (the model, its procedure, the datasheet and the 200-sample Monte
-Carlo) are listed in `signoff/pending`. The crossings of the specification's ranges outside the three corners
-(`make crossings`) and the design failures met on the way are in `doc/design_notes.rst`; the review findings
-and the rows that cover them are in `doc/design_review.rst`.
+The datasheet is `doc/datasheet.rst`, and the 200-sample record is `doc/yield.rst`. The open row is listed in
+`signoff/pending`. The crossings of the specification's ranges outside the three corners (`make crossings`) and
+the design failures met on the way are in `doc/design_notes.rst`; the review findings and the rows that cover
+them are in `doc/design_review.rst`.
 
 ## Pins
 
