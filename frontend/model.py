@@ -200,9 +200,10 @@ class Model:
         """Each stage's intercept amplitude at its own input and its voltage gain to the next one's, at one code.
 
         The two transconductors are referred to the gate-source voltage of their devices, whose own transfer
-        comes from the swept-bias runs, the mixer's with its quad frozen over an lo period. Their source impedance feeds the third-order current back as well, which
-        lifts the intercept by |1 + T|^(1/2), with T the source voltage over the gate-source voltage at the RF
-        tone. Gains between stages are taken at the RF tone from the pins, then the mixer's conversion gain.
+        comes from the swept-bias runs, the mixer's with its quad frozen over an lo period. Their source
+        impedance feeds the third-order current back as well, which lifts the intercept by |1 + T|^(1/2), with T
+        the source voltage over the gate-source voltage at the RF tone. Gains between stages are taken at the RF
+        tone from the pins, then the mixer's conversion gain.
         """
         rows = [row for row in self.blocks["linearity"] if row["code"] == code]
         if len(rows) != 1:

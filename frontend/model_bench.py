@@ -103,21 +103,14 @@ class ModelBench:
             "let lna_feedback = mag(1 + (v(xdut.xlna.s_p) - v(xdut.xlna.s_n)) / lna_gs)",
             "let mixer_feedback = mag(1 + (v(xdut.xmixer.s_p) - v(xdut.xmixer.s_n)) / mixer_gs)")
         self.run("destroy all")
-        noise = self.values(["onoise_spectrum", "onoise_rrf_p", "onoise_rrf_n"],
-                            f"noise v(xdut.lna_p, xdut.lna_n) vrf_p lin 1 {RF_HZ} {RF_HZ} 1")
-        self.run("destroy all")
-        output = noise["onoise_spectrum"] ** 2
-        source = noise["onoise_rrf_p"] ** 2 + noise["onoise_rrf_n"] ** 2
-        if not 0 < source <= output:
-            raise MeasureError(f"source noise {source:g} against output noise {output:g}")
-        kelvin = self.temp + 273.15
+        nf_db = self.chain.noise_figure(code, self.vdd, self.temp, RF_HZ)
         return {
             "code": code,
             "current_ma": current["lna_current_ma"],
             "gain_db": 20 * math.log10(gains["tank_gain"]),
             "pin_error_db": 20 * math.log10(gains["pin_gain"]),
             "emf_gain": gains["emf_gain"],
-            "noise_factor": 1 + (output - source) * kelvin / (source * 290.0),
+            "noise_factor": 10 ** (nf_db / 10),
         }, gains
 
     def sweep(self, name, x, y):

@@ -72,10 +72,10 @@ class Chain:
         waveform.unlink()
         return gain, if_amplitude
 
-    def noise_figure(self, code, vdd, temp):
-        """LNA noise figure at 2.44 GHz from .noise, against the 50 ohm source resistors of the chain bench."""
+    def noise_figure(self, code, vdd, temp, frequency=2.44e9):
+        """LNA noise figure from .noise, against the 50 ohm source resistors of the chain bench."""
         self.set_point(code, vdd, temp)
-        for command in ("save all", "noise v(xdut.lna_p, xdut.lna_n) vrf_p lin 1 2.44g 2.44g 1"):
+        for command in ("save all", f"noise v(xdut.lna_p, xdut.lna_n) vrf_p lin 1 {frequency:g} {frequency:g} 1"):
             self.spice.command(command)
         printed = "\n".join(self.spice.command("print onoise_spectrum onoise_rrf_p onoise_rrf_n"))
         for command in ("destroy all", "delete all", f"save {SAVED}"):
