@@ -5,7 +5,7 @@ receive chain, conversion gain at one code
 .param rf_emf=4.472m
 .param lo_emf=0.3
 
-xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 vdd 0 frontend
+xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 enable vdd 0 frontend
 vsupply vdd 0 {vdd}
 
 * -40 dBm available at 2.40 GHz, 50 ohms a pin, with an ac part for the trim bench's noise run
@@ -20,7 +20,7 @@ vlo_n lo_src_n 0 dc 0 sin(0 {lo_emf} 2.41g 0 0 180)
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 
-.include code_pins.inc
+.include register_pins.inc
 
 .include if_loads.inc
 

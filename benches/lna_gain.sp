@@ -3,7 +3,7 @@ lna pin-to-tank gain at one code, mixer as load
 
 .param code=8
 
-xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 vdd 0 frontend
+xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 enable vdd 0 frontend
 vsupply vdd 0 {vdd}
 
 vrf_p rf_src_p 0 dc 0 ac 0.5
@@ -14,7 +14,7 @@ rrf_n rf_src_n rf_n 50
 rlo_p lo_p 0 50
 rlo_n lo_n 0 50
 
-.include code_pins.inc
+.include register_pins.inc
 
 .include if_loads.inc
 

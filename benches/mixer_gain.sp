@@ -8,8 +8,8 @@ mixer and if buffer, conversion gain and load drop
 vsupply_mixer vdd_mixer 0 {vdd}
 vsupply_buffer vdd_buffer 0 {vdd}
 
-xmix in_p in_n lo_p lo_n mix_p mix_n mix_bias vdd_mixer 0 mixer
-xbuf mix_p mix_n if_p if_n buffer_bias vdd_buffer 0 if_buffer
+xmix in_p in_n lo_p lo_n mix_p mix_n mix_bias vdd_mixer 0 vdd_mixer 0 mixer
+xbuf mix_p mix_n if_p if_n buffer_bias 0 vdd_buffer 0 if_buffer
 
 * bias currents, standing in for the reference outputs (the mixer's is pulled from its pfet mirror)
 imix_bias mix_bias 0 20u

@@ -3,7 +3,7 @@ lna noise figure at 2.44 GHz, mixer input as load
 
 .param code=8
 
-xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 vdd 0 frontend
+xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 enable vdd 0 frontend
 vsupply vdd 0 {vdd}
 
 * noiseless 100 ohm differential source, so that inoise is the lna's own
@@ -15,7 +15,7 @@ rreturn rf_src_n 0 1meg noisy=0
 rlo_p lo_p 0 50
 rlo_n lo_n 0 50
 
-.include code_pins.inc
+.include register_pins.inc
 
 .include if_loads.inc
 

@@ -19,8 +19,8 @@ rcode2 drive2 code2 1k
 rcode3 drive3 code3 1k
 
 * blocks under test
-xref ref_trim ref_mixer ref_buffer ref_supply 0 reference
-xtrim iin code0 code1 code2 code3 lna_fixed lna_switched vdd 0 trim_mirror
+xref ref_trim ref_mixer ref_buffer vdd 0 ref_supply 0 reference
+xtrim iin code0 code1 code2 code3 lna_fixed lna_switched vdd vdd 0 trim_mirror
 
 * ammeters
 vsense_ref vdd ref_supply 0

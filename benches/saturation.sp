@@ -4,7 +4,7 @@ saturation margins of the lna and mixer devices with the lo running, at one code
 .param code=8
 .param lo_emf=0.3
 
-xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 vdd 0 frontend
+xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 enable vdd 0 frontend
 vsupply vdd 0 {vdd}
 
 rrf_p rf_p 0 50
@@ -15,7 +15,7 @@ vlo_n lo_src_n 0 dc 0 sin(0 {lo_emf} 2.41g 0 0 180)
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 
-.include code_pins.inc
+.include register_pins.inc
 
 .include if_loads.inc
 

@@ -3,7 +3,7 @@ lna stability, differential and common-mode two-ports, 0.1 to 100 GHz
 
 .param code=8
 
-xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 vdd 0 frontend
+xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 enable vdd 0 frontend
 vsupply vdd 0 {vdd}
 
 * four 50 ohm ports: rf_p, rf_n, lna_p, lna_n
@@ -19,7 +19,7 @@ cblock_n port_n xdut.lna_n 1u
 rlo_p lo_p 0 50
 rlo_n lo_n 0 50
 
-.include code_pins.inc
+.include register_pins.inc
 
 .include if_loads.inc
 

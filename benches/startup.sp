@@ -1,17 +1,24 @@
-start-up from supply ramps, then saturation margins with the lo running
+start-up from supply ramps and from enable, then saturation margins with the lo running
 .include ../circuits/frontend.spice
 
 .param tramp=10u
 .param lo_on=0
 .param held=1
+.param asleep=0
 .param lo_emf=0.3
+.param lo_delay=0
 
-xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 vdd 0 frontend
+xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 enable vdd 0 frontend
 
-* supply and the mid code's high bit ramp together
+* supply, enable and the mid code's high bit ramp together
+* With asleep = 1 the supply is already up and enable alone rises, over tramp. The enable's last point
+* only places a breakpoint where the lo starts. ngspice sets none at a sine's delay, and a lo begun
+* inside a long step left an offset on the switch gates that moved their margins by up to 100 mV.
 vsupply vdd 0 dc {vdd*held} pwl(0 {vdd*held} {tramp} {vdd})
 vcode3 code_src3 0 dc {vdd*held} pwl(0 {vdd*held} {tramp} {vdd})
 rcode3 code_src3 code3 1k
+venable enable_src 0 dc {vdd*held*(1-asleep)} pwl(0 {vdd*held*(1-asleep)} {tramp} {vdd} {lo_delay > 0 ? lo_delay : 1} {vdd})
+renable enable_src enable 1k
 rcode0 code0 0 1k
 rcode1 code1 0 1k
 rcode2 code2 0 1k
@@ -19,8 +26,8 @@ rcode2 code2 0 1k
 rrf_p rf_p 0 50
 rrf_n rf_n 0 50
 
-vlo_p lo_src_p 0 dc 0 sin(0 {lo_emf*lo_on} 2.41g 0 0 0)
-vlo_n lo_src_n 0 dc 0 sin(0 {lo_emf*lo_on} 2.41g 0 0 180)
+vlo_p lo_src_p 0 dc 0 sin(0 {lo_emf*lo_on} 2.41g {lo_delay} 0 0)
+vlo_n lo_src_n 0 dc 0 sin(0 {lo_emf*lo_on} 2.41g {lo_delay} 0 180)
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 
@@ -92,5 +99,45 @@ foreach device sw_pp sw_pn sw_np sw_nn
   let sat_margin_mv = min(sat_margin_mv, margin_{$device})
 end
 print sat_margin_mv
+destroy all
+
+* wake-up from enable, supply up, from the power-down operating point
+* The lo, still on from the window above, starts at 5 us, the wake-up row's bound. Its 30 ns run
+* on ngspice's own step control, whose margins read within 3 mV of the 4 ps window from the operating
+* point (higher on the transconductors).
+alterparam asleep = 1
+alterparam tramp = 1n
+alterparam lo_delay = 5u
+reset
+save $reference
+foreach device in_p in_n cas_p cas_n replica_in replica_cascode gm_p gm_n
+  save @m.xsense_{$device}.msky130_fd_pr__nfet_01v8[vds] @m.xsense_{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+end
+foreach device sw_pp sw_pn sw_np sw_nn
+  save @m.xsense_{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsense_{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+end
+tran 20n 5.03u
+let last = length(time) - 1
+let core = @m.xdut.xreference.xm1.msky130_fd_pr__nfet_01v8[id]
+let pull = @m.xdut.xreference.xmsu_pull1.msky130_fd_pr__pfet_01v8[id]
+let kick = @m.xdut.xreference.xmsu_kick.msky130_fd_pr__nfet_01v8[id]
+let enable_iref_ratio = core[last] / $core_op
+let enable_startup_current_na = 1e9 * (abs(pull[last]) + abs(kick[last]))
+print enable_iref_ratio enable_startup_current_na
+
+* least vds - vdsat over the last 10 ns
+let late = time ge 5.02u
+let enable_sat_margin_mv = 1e6
+foreach device in_p in_n cas_p cas_n replica_in replica_cascode gm_p gm_n
+  let enable_margin_{$device} = 1e3 * vecmin((@m.xsense_{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xsense_{$device}.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
+  print enable_margin_{$device}
+  let enable_sat_margin_mv = min(enable_sat_margin_mv, enable_margin_{$device})
+end
+foreach device sw_pp sw_pn sw_np sw_nn
+  let enable_margin_{$device} = 1e3 * vecmin((@m.xsense_{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xsense_{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * late + 10 * (1 - late))
+  print enable_margin_{$device}
+  let enable_sat_margin_mv = min(enable_sat_margin_mv, enable_margin_{$device})
+end
+print enable_sat_margin_mv
 .endc
 .end

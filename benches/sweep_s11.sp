@@ -3,7 +3,7 @@ input reflection of the rf pins against frequency, written for the datasheet plo
 
 .param code=8
 
-xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 vdd 0 frontend
+xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 enable vdd 0 frontend
 vsupply vdd 0 {vdd}
 
 * one volt of differential emf, 50 ohms a pin
@@ -15,7 +15,7 @@ rrf_n rf_src_n rf_n 50
 rlo_p lo_p 0 50
 rlo_n lo_n 0 50
 
-.include code_pins.inc
+.include register_pins.inc
 
 .include if_loads.inc
 

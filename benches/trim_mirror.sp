@@ -3,12 +3,12 @@ trim mirror, output current over input current
 .param code=8
 
 vsupply vdd 0 {vdd}
-.include code_pins.inc
+.include register_pins.inc
 
 * the reference's nfet mirror pulls the input current
 iref iin 0 10u
 
-xdut iin code0 code1 code2 code3 ifixed iswitched vdd 0 trim_mirror
+xdut iin code0 code1 code2 code3 ifixed iswitched enable vdd 0 trim_mirror
 
 * lna bias lines, moved to each end of their range below
 vfixed ifixed 0 1.06

@@ -5,7 +5,7 @@ receive chain, two-tone intermodulation at two levels
 .param lo_emf=0.3
 .param tone_emf=4.472m
 
-xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 vdd 0 frontend
+xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 enable vdd 0 frontend
 vsupply vdd 0 {vdd}
 
 * two equal tones at 2.395 and 2.400 GHz, 50 ohms a pin
@@ -23,7 +23,7 @@ vlo_n lo_src_n 0 dc 0 sin(0 {lo_emf} 2.41g 0 0 180)
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 
-.include code_pins.inc
+.include register_pins.inc
 
 .include if_loads.inc
 

@@ -3,7 +3,7 @@
 .include models/bondwire.spice
 .include models/pad.spice
 
-.subckt lna rf_p rf_n out_p out_n cascode_bias gate_bias vdd vss
+.subckt lna rf_p rf_n out_p out_n cascode_bias gate_bias en_n vdd vss
 
 * bond wires and pads
 xlg_p rf_p pad_p bondwire inductance=2.9n  $ with the pad, steps the gate branch down to 50 ohms
@@ -36,6 +36,10 @@ xrg_p gate_bias g_p vss sky130_fd_pr__res_high_po w=0.35 l=30  $ about 31 kohm, 
 xrg_n gate_bias g_n vss sky130_fd_pr__res_high_po w=0.35 l=30
 xbypass_gate gate_bias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ about 1.8 pF, bias node quiet at rf
 xbypass_cascode cascode_bias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ rf ground for the cascode gates
+
+* power-down pulls, the pair and its replica off under off cascodes
+xpull_gate gate_bias en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for less leakage into the bias line
+xpull_cascode cascode_bias en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xpull_gate
 
 * tanks
 xld_p vdd out_p spiral inductance=10n q=8  $ loaded q near 4, the spiral takes half the loss so the resistor corners just offset gm

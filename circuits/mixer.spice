@@ -1,5 +1,7 @@
 * mixer: coupling, bias, degeneration, loads and the core
-.subckt mixer in_p in_n lo_p lo_n out_p out_n ibias vdd vss
+.include mixer_bias.spice
+
+.subckt mixer in_p in_n lo_p lo_n out_p out_n ibias en en_n vdd vss
 
 * rf coupling and gate bias
 xcc_p g_p in_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, 0.35 dB against the gate, so mim against mos corners move it little, metal3 plate on the tank
@@ -33,21 +35,9 @@ xbypass_n out_n vdd sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xsink_p s_p vss vss sky130_fd_pr__res_high_po w=2.85 l=20.4 $ about 2.47 kohm, 150 uA
 xsink_n s_n vss vss sky130_fd_pr__res_high_po w=2.85 l=20.4
 
-* current for the two replica stacks, 10 uA each
-* The reference pulls 20 uA straight out of xmirror through a cascoded sink, so no nfet mirror here
-* follows the supply.
-xmirror ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=3 nf=8 ad=55.7 as=55.7 pd=385 ps=385 $ 2:1:1 with the sources, l=3 so that the replica currents hold over supply
-xsource_gate gate_bias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=3 nf=4 ad=27.8 as=27.8 pd=193 ps=193 $ same as xmirror
-xsource_lo lo_bias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=3 nf=4 ad=27.8 as=27.8 pd=193 ps=193 $ same as xmirror
-
-* transconductor replica sets the gate bias
-xreplica_gm gate_bias gate_bias replica_source vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.25 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ density of xgm at 10 uA
-xlevel_sink replica_source vss vss sky130_fd_pr__res_high_po w=0.35 l=37 $ 37 kohm, sink vds near 0.35 V, an i r that tracks the loads
+* replica bias and its decoupling
+xbias ibias gate_bias lo_bias en en_n vdd vss mixer_bias
 xdecouple_gate gate_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
-
-* switch replica sets the lo common mode
-xreplica_switch lo_bias lo_bias replica_tail vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ density of a switch at the lo crossing
-xlevel_tail replica_tail vss vss sky130_fd_pr__res_high_po w=0.35 l=57 $ 57 kohm, tail 0.2 V above the sinks at the crossing
 xdecouple_lo lo_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
 
 xcore g_p g_n s_p s_n lo_gate_p lo_gate_n out_p out_n vss mixer_core
@@ -74,5 +64,7 @@ cw_route_lo_gate_n lo_gate_n vss 5f
 cw_route_out_p out_p vss 10f
 cw_route_out_n out_n vss 10f
 cw_route_bias ibias vss 5f
+cw_route_gate_bias gate_bias vss 5f
+cw_route_lo_bias lo_bias vss 5f
 
 .ends mixer

@@ -1,5 +1,5 @@
 * beta-multiplier constant-gm reference
-.subckt reference ib_trim ib_mixer ib_buffer vdd vss
+.subckt reference ib_trim ib_mixer ib_buffer en en_n vdd vss
 
 * core
 * LVT cascodes hold the nfet drains still. Without them the drains followed vdd, and channel-length modulation
@@ -19,7 +19,8 @@ xrcas vcas vn vss sky130_fd_pr__res_high_po w=1.41 l=40 $ 1.75 times xr, cascode
 * start-up
 * While vn is low the pull-up lifts the kick gate and the kick pulls vp down. Once the core runs,
 * the sense device holds the kick gate at vss, and the pull-up, whose gate sits on vn, draws nearly nothing.
-xmsu_pull1 pull1 vn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ three long devices in series keep it weak
+xmsu_enable pull_top en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens the pull-up in power-down, long for less leakage
+xmsu_pull1 pull1 vn pull_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ three long devices in series keep it weak
 xmsu_pull2 pull2 vn pull1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsu_pull3 kick vn pull2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsu_sense kick vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks about 2 uA, ten times the pull-up
@@ -33,5 +34,12 @@ xmo_mixer2 tail4 vn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40
 xmc4 ib_mixer vcas tail4 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ two units of xmc1
 xmo_buffer1 ib_buffer vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ two units of xm4, 20 uA
 xmo_buffer2 ib_buffer vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* power-down pulls
+* vn and the kick gate go to vss and vp to vdd, so the core sits in its zero-current state. On release
+* the start-up finds vn low and kicks.
+xpull_vn vn en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ discharges the 2.6 pF on vn in about 10 ns
+xpull_kick kick en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_vp vp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends reference

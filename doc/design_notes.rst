@@ -254,6 +254,46 @@ A typical table cannot tell a process corner from a mismatch sample
    12 and ff_hot to code 5, and the corners' trimmed gain spans 19.71 to 20.34 dB against 19.23 to 20.60 dB
    untrimmed over the four supply and temperature points (``trim``, whole ``signoff run`` of commit 3e6ed14).
 
+Trim map moved with the power-down devices
+   The devices added for power-down take their own mismatch draws, so every fixed-seed sample is a different
+   part after the change, while the process corners moved by under 0.003 dB. ``make trim-table`` on the new
+   circuits gives 0.789 dB of gain correction per dB of reading error over the new 12 samples, against 0.717
+   before, with the typical reading at 19.157 dB against 19.158 dB.
+
+Power-down
+----------
+
+Trim fault hidden at the operating point
+   With each bit's NAND tied as a plain inverter, so that a unit whose bit is 1 keeps its nfet pass gate on in
+   power-down, the supply current at the power-down operating point rose only from 0.20 to 0.24 uA (``power_down``,
+   ff_hot, code 8, schematic). The pass gate lifts the unit gate past vdd - Vtn by subthreshold current, and a
+   dc solution lets that run until the gate sits near vdd. The unit conducts only in the microseconds after
+   entry, as tens of nA that decay as 1/t, so no row at the 1 uA off-current limit can see it. The row
+   ``trim_off_output`` reads the trim mirror's outputs 0.4 to 0.5 us after ``en`` falls at code 15: 0.03 to
+   0.12 nA as drawn, and 8.1 to 30.1 nA with the fault (``trim_mirror_off``, three corners, extracted), against
+   1 nA.
+
+IF buffer drain switch cost 0.017 dB of supply term
+   A 10/0.35 um pfet in each follower's drain took about 0.1 V at 230 uA and lowered the gain by 0.036 dB at
+   1.62 V against 0.02 dB at 1.98 V, so the supply term rose from 0.310 to 0.327 dB (``chain``, tt, 1.62 and
+   1.98 V by -40 and 85 C, extracted cores). At L = 0.35 the switch leaks nothing that the off current shows:
+   10, 20 and 40 um gave 0.2039 uA at ff_hot, while 40/0.15 um gave 2.67 uA (``power_down``). The switches are
+   40/0.35 um, which leaves the term at 0.312 dB.
+
+LO window after the wake-up began inside a long step
+   The start-up testbench runs the wake-up from enable at ngspice's own step and starts the LO with a sine's
+   delay for the last 30 ns. ngspice sets no breakpoint at that delay, so the LO began inside a 0.85 ns step,
+   and the switch gates kept an offset that moved their margins by up to 100 mV against a window started from
+   the operating point. The enable source carries one more point at the LO's start, which forces a breakpoint
+   there. The margins then agree within 2.5 mV device by device with the 4 ps window from the operating point
+   (``startup``, ss_cold, schematic).
+
+Off current read on the enable edge
+   The ramp testbench first took the largest supply current up to the enable edge's 50% point, and read 1.80 uA
+   at tt, which was the charge drawn by the rising edge itself. The window now ends where enable passes 5% of
+   vdd (0.0098 uA at tt).
+
+
 Model
 -----
 
@@ -273,6 +313,11 @@ Model IIP3 above the two-tone transient
 
 Testbenches
 -----------
+
+Settling times read 44 us
+   A bare ``>`` in an ngspice control line redirects the output to a file, so a comparison written that way gave
+   a wrong value without an error. Comparisons in control code are written ``gt``, ``ge`` and ``le``, and the
+   mode-change settling times are taken by ``frontend/settling.py`` from the testbench's waveforms.
 
 Start-up window run at 0 V
    ngspice keeps an ``alter`` of a source's dc value through ``reset``, so the LO window after the ramps ran with

@@ -231,3 +231,88 @@ These cases were run against the model once it was built, on the extracted cores
      - minor
      - A current between the switch gates freezes each phase, scaled from the LO swing at the gates.
      - ``chain_dsb_noise_figure`` (``chain_noise``), the model's noise figure (``model``)
+
+Power-down review
+-----------------
+
+These cases were worked by hand through the plan for a power-down pin, a low-gain mode and the drawing of the
+remaining cells, against the circuits as built, before the power-down was drawn into the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - A low-gain mode that shunts the tank lowers the gain but not the input pair's swing, which the input
+       network's Q sets. At -10 dBm each input device would need 1.19 mA peak on 0.65 mA of bias, so the pair
+       limits near -15 dBm and the mode's IIP3 cascades to only -9 to -8 dBm. A step ahead of the pair puts a
+       series switch in the 50 ohm source, and 5 ohms costs about 0.4 dB of noise figure against a margin of
+       0.54 dB.
+     - serious
+     - The low-gain mode is deferred until a design keeps the high-gain noise figure. Nothing is built.
+     - none, not built
+   * - 24
+     - With vn forced to vss in power-down, the start-up pull-ups see 1.98 V of Vsg and run 0.5 to 0.7 uA into
+       the kick pull at fast, 85 C, half the off-current budget.
+     - serious
+     - A pfet in series at the top of the pull-up chain (``xmsu_enable``), on in receive and off in power-down.
+     - ``off_current`` (``power_down``, every corner)
+   * - 25
+     - Pulling only the mixer's ``ibias`` leaves ``gate_bias`` (4.6 pF) to discharge through its diode-connected
+       replica, a decay as 1/t. The supply then reads 1.2 uA at 5 us and 0.6 uA at 10 us, and the off current
+       never settles in a short run.
+     - serious
+     - ``gate_bias`` is pulled to vss and ``lo_bias`` to vdd in ``mixer_bias``, and no bias node floats in
+       power-down. The off current is read from the power-down operating point and a 30 ns window with the LO
+       and tone running and without them.
+     - ``off_current`` (``power_down``)
+   * - 26
+     - A start-up-from-enable testbench with the LO running over 1 to 3 us costs 5 to 15 CPU minutes a sample,
+       so ten samples and a fault rerun at every corner would take 100 to 300 CPU minutes.
+     - serious
+     - The wake-up runs with the LO off at a coarse step, and the LO runs only in a 30 ns window. Faults are
+       aimed at short rows.
+     - ``startup_enable`` rows (``startup``, ten samples at ss_cold), the CPU time that ``.ci/run`` prints
+   * - 27
+     - A switch between the two halves of a low-gain tank shunt hangs its off capacitance (about 36 fF) behind
+       210 ohms, about 18 kohm of loss across each tank side in high gain (-0.3 dB of gain, +0.06 dB of noise
+       figure).
+     - serious
+     - Moot while the low-gain mode is deferred. A later shunt puts its switches at the tank nodes.
+     - none, not built
+   * - 28
+     - In power-down a trim unit whose bit is 1 gets its gate only through its nfet pass gate, so the gate sits
+       near vdd - Vtn and the unit conducts.
+     - minor
+     - Each bit's first gate is a NAND with ``en``, so every bit reads 0 in power-down and the pull-ups hold the
+       unit gates at vdd. Subthreshold current of the pass gate lifts an ungated unit's gate towards vdd, so at
+       the operating point the fault is hidden (0.24 against 0.20 uA at ff_hot, code 8) and it shows only after
+       entry, as tens of nA.
+     - ``trim_off_output`` (``trim_mirror_off``, code 15, 0.4 to 0.5 us after entry) with the planted fault
+       ``trim_bits_ungated``
+   * - 29
+     - A top cell that drops every routing estimate also drops those of the nets that leave it for the spirals
+       and pads (about 20 fF a 100 um, 5% of the tank, 0.4 to 0.5 dB at 2.40 GHz).
+     - minor
+     - The nets that leave the macro keep their estimates outside the top cell.
+     - none yet, the top cell is not drawn
+   * - 30
+     - An IF buffer drain switch sized for its drop alone (40/0.15 um) lets 1.2 uA a side from the followers
+       into the 10 kohm IF loads at fast, 85 C, 1.98 V, because the followers' gates sit at vdd on the mixer's
+       idle loads.
+     - serious
+     - Each drain switch is a 10/0.35 um pfet, sized for its leakage first. Its drop is about 0.1 V in receive.
+     - ``off_current`` (``power_down``, ff_hot)
+   * - 32
+     - With ``lo_bias`` pulled to vss and the LO running at 1.98 V, each switch gate swings about 0 +- 0.28 V
+       while the idle mixer outputs sit at vdd, so every switch sees about 2.26 V from drain to gate for as long
+       as the part is off.
+     - serious
+     - ``lo_bias`` is pulled to vdd in power-down, and the switch replica's leg is opened by an nfet in series
+       with its tail resistor, which also saves its current.
+     - ``off_stress`` (``power_down``, ff_hot, LO running)

@@ -307,37 +307,48 @@ def trim_mirror():
             via1(sheet, drain, drain_bus_y[drain_net])
             bus_span.setdefault(drain_net, []).append(drain)
 
-    # code buffers and gate switches, one slice a bit
+    # nand, buffer and gate switch, one slice a bit, then the input's pull-up
     logic_left = ring_right + 800
     n_low, n_high = bus_y["iin"] - 900, bus_y["iin"] - 480
     p_row_low = bus_y["gate3"] + 560
     p_row_high = p_row_low + 840
     switch_y = (n_high + p_row_low) // 2
     code_y = n_low - 275
+    en_y = p_row_high + 500
     tap_low, tap_high = code_y - 725, code_y - 435
-    slice_pitch = 4600
-    logic_right = logic_left + 4 * slice_pitch - 475
+    slice_pitch = 5350
+    pull_left = logic_left + 4 * slice_pitch
+    logic_right = pull_left + 2 * LOGIC_SD + 150
     tap_strip(sheet, ring_right - 290, ring_high - 290, logic_right + 400, ring_high, "nsdm")
+    en_places = []
     for bit in range(4):
         a0 = logic_left + bit * slice_pitch
-        b0 = a0 + 2600
-        inverter_strips, inverter_gates = fingers(sheet, a0, n_low, 420, 150, 2, LOGIC_SD)
-        fingers(sheet, a0, p_row_low, 840, 150, 2, LOGIC_SD)
-        code_n, middle, on = inverter_strips
-        code_gate, buffer_gate = inverter_gates
+        b0 = a0 + 3350
+        n_strips, logic_gates = fingers(sheet, a0, n_low, 420, 150, 3, LOGIC_SD)
+        p_strips, _ = fingers(sheet, a0, p_row_low, 840, 150, 3, LOGIC_SD)
+        code_n_low, _, vss_strip, on = n_strips
+        vdd_left, code_n_high, vdd_right, _ = p_strips
+        code_gate, en_gate, buffer_gate = logic_gates
 
-        # inverter and buffer
+        # nand, its nfets in series and pfets in parallel, then the buffer
         gate(sheet, code_gate, 150, code_y, p_row_high + 130)
         head(sheet, code_gate, code_y)
         sheet.label("code%d" % bit, code_gate, code_y)
+        gate(sheet, en_gate, 150, n_low - 130, en_y)
+        head(sheet, en_gate, en_y)
+        via1(sheet, en_gate, en_y)
+        en_places.append(en_gate)
         gate(sheet, buffer_gate, 150, n_low - 130, p_row_high + 130)
         head(sheet, buffer_gate, switch_y, metal=False)
-        wire(sheet, "li1", code_n, switch_y, buffer_gate, switch_y, 170)
-        mcon(sheet, code_n, switch_y)
-        wire(sheet, "met1", code_n, n_low + 20, code_n, p_row_high - 20, 230)
+        wire(sheet, "li1", code_n_high, switch_y, buffer_gate, switch_y, 170)
+        mcon(sheet, code_n_high, switch_y)
+        wire(sheet, "met1", code_n_low, n_low + 20, code_n_low, switch_y, 230)
+        wire(sheet, "met1", code_n_low - 115, switch_y, code_n_high + 115, switch_y, 290)
+        wire(sheet, "met1", code_n_high, switch_y, code_n_high, p_row_high - 20, 230)
         wire(sheet, "met1", on, n_low + 20, on, p_row_high - 20, 230)
-        wire(sheet, "li1", middle, n_low + 20, middle, tap_high - 60, 170)
-        wire(sheet, "met1", middle, p_row_high - 20, middle, ring_high - 145, 230)
+        wire(sheet, "li1", vss_strip, n_low + 20, vss_strip, tap_high - 60, 170)
+        for x in (vdd_left, vdd_right):
+            wire(sheet, "li1", x, p_row_high - 20, x, ring_high - 60, 170)
 
         # pass switch below, pull-up above, gates joined
         switch = b0 + 675
@@ -362,6 +373,20 @@ def trim_mirror():
         bus_span.setdefault("gate%d" % bit, []).append(out_x)
         if bit == 0:
             sheet.label("iin", iin_x, (n_high + bus_y["iin"]) // 2)
+
+    # input pull-up, source up to the ring and drain down to the iin bus
+    (vdd_strip, iin_x), (pull_gate,) = fingers(sheet, pull_left, p_row_low, 840, 150, 1, LOGIC_SD)
+    gate(sheet, pull_gate, 150, p_row_low - 130, en_y)
+    head(sheet, pull_gate, en_y)
+    via1(sheet, pull_gate, en_y)
+    en_places.append(pull_gate)
+    wire(sheet, "li1", vdd_strip, p_row_high - 20, vdd_strip, ring_high - 60, 170)
+    wire(sheet, "met1", iin_x, p_row_high - 20, iin_x, bus_y["iin"], 230)
+    via1(sheet, iin_x, bus_y["iin"])
+    bus_span["iin"].append(iin_x)
+    wire(sheet, "met2", en_places[0] - 160, en_y, en_places[-1] + 160, en_y, 320)
+    sheet.label("en", pull_gate, en_y)
+
     implant(sheet, "nsdm", logic_left, n_low, logic_right, n_high)
     implant(sheet, "psdm", logic_left, p_row_low, logic_right, p_row_high)
     sheet.box("nwell", ring_left - 180, ring_low - 180, ring_right + 180, ring_high + 180)

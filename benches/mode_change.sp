@@ -1,0 +1,84 @@
+supply ramp with enable low, wake-up from enable, and restart after a short power-down pulse
+.include ../circuits/frontend.spice
+
+.param code=8
+.param tramp=10u
+.param twake=12u
+.param tpulse=19u
+.param tedge=1n
+.param trestart={tpulse+tedge+100n}
+.param held=1
+.csparam tstop={trestart+6.5u}
+
+xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 enable vdd 0 frontend
+
+* supply and code pins ramp together, as a register on the same rail would
+vsupply vdd 0 dc {vdd*held} pwl(0 {vdd*held} {tramp} {vdd})
+vcode0 code_src0 0 dc {vdd*held*(floor(code/1) - 2*floor(code/2))} pwl(0 {vdd*held*(floor(code/1) - 2*floor(code/2))} {tramp} {vdd*(floor(code/1) - 2*floor(code/2))})
+vcode1 code_src1 0 dc {vdd*held*(floor(code/2) - 2*floor(code/4))} pwl(0 {vdd*held*(floor(code/2) - 2*floor(code/4))} {tramp} {vdd*(floor(code/2) - 2*floor(code/4))})
+vcode2 code_src2 0 dc {vdd*held*(floor(code/4) - 2*floor(code/8))} pwl(0 {vdd*held*(floor(code/4) - 2*floor(code/8))} {tramp} {vdd*(floor(code/4) - 2*floor(code/8))})
+vcode3 code_src3 0 dc {vdd*held*(floor(code/8) - 2*floor(code/16))} pwl(0 {vdd*held*(floor(code/8) - 2*floor(code/16))} {tramp} {vdd*(floor(code/8) - 2*floor(code/16))})
+rcode0 code_src0 code0 1k
+rcode1 code_src1 code1 1k
+rcode2 code_src2 code2 1k
+rcode3 code_src3 code3 1k
+
+* enable low through the ramp, high at twake, low for 100 ns at tpulse
+venable enable_src 0 dc {vdd*held} pwl(0 0 {twake} 0 {twake+tedge} {vdd} {tpulse} {vdd} {tpulse+tedge} 0
++ {trestart} 0 {trestart+tedge} {vdd})
+renable enable_src enable 1k
+
+* lo and rf off
+rrf_p rf_p 0 50
+rrf_n rf_n 0 50
+rlo_p lo_p 0 50
+rlo_n lo_n 0 50
+
+.include if_loads.inc
+
+* The loop also has a zero-current solution, so the reference operating point is held at the designed state.
+.nodeset v(xdut.xreference.vn)=0.65 v(xdut.xreference.vp)={vdd-1.2}
+
+.control
+option noinit
+
+* currents read, names in the order of the probes
+set names = ( supply core core_diode out_trim out_mixer out_buffer1 out_buffer2 lna_p lna_n buffer_sink_p buffer_sink_n mixer_mirror gm_p gm_n )
+set probes = ( vsupply#branch )
+set probes = ( $probes @m.xdut.xreference.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xreference.xm4.msky130_fd_pr__pfet_01v8[id] )
+set probes = ( $probes @m.xdut.xreference.xmc3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xreference.xmc4.msky130_fd_pr__nfet_01v8_lvt[id] )
+set probes = ( $probes @m.xdut.xreference.xmo_buffer1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xreference.xmo_buffer2.msky130_fd_pr__pfet_01v8[id] )
+set probes = ( $probes l.xdut.xlna.xls_p.l1#branch l.xdut.xlna.xls_n.l1#branch )
+set probes = ( $probes @m.xdut.xbuffer.xsink_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbuffer.xsink_n.msky130_fd_pr__nfet_01v8[id] )
+set probes = ( $probes @m.xdut.xmixer.xbias.xmirror.msky130_fd_pr__pfet_01v8[id] )
+set probes = ( $probes v(xdut.xmixer.s_p) v(xdut.xmixer.s_n) )
+
+* settled state, enable high
+* The settled values come from this operating point, not from the end of the transient, so a part that
+* never starts reads the whole window.
+save $probes
+op
+set settled = $curplot
+
+* one transient from zero supply
+* Steps of 50 ns moved every settling time by under 0.04 us against steps of 10 ns.
+alterparam held = 0
+reset
+save vdd enable $probes
+tran 50n $&tstop 0 50n
+
+* each current's error against the operating point, for the post script
+let supply_current = vsupply#branch
+set columns = ( vdd enable supply_current )
+let index = 0
+foreach name $names
+  let index = index + 1
+  set probe = $probes[$&index]
+  let error_{$name} = $probe / {$settled}.$probe - 1
+  set columns = ( $columns error_{$name} )
+end
+set wr_singlescale
+set wr_vecnames
+wrdata mode_change.txt $columns
+.endc
+.end

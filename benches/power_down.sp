@@ -1,0 +1,73 @@
+power-down supply current, and the voltages across the quad's switches with the lo running
+.include ../circuits/frontend.spice
+
+.param code=8
+.param rf_emf=4.472m
+.param lo_emf=0.3
+.param signals=1
+
+xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 enable vdd 0 frontend
+vsupply vdd 0 {vdd}
+
+vrf_p rf_src_p 0 dc 0 sin(0 {rf_emf*signals} 2.40g 0 0 0)
+vrf_n rf_src_n 0 dc 0 sin(0 {rf_emf*signals} 2.40g 0 0 180)
+rrf_p rf_src_p rf_p 50
+rrf_n rf_src_n rf_n 50
+
+vlo_p lo_src_p 0 dc 0 sin(0 {lo_emf*signals} 2.41g 0 0 0)
+vlo_n lo_src_n 0 dc 0 sin(0 {lo_emf*signals} 2.41g 0 0 180)
+rlo_p lo_src_p lo_p 50
+rlo_n lo_src_n lo_n 50
+
+.include register_pins.inc
+
+.include if_loads.inc
+
+.control
+alter venable dc = 0
+
+* lo and rf tone running, 48 lo periods after the first 10 ns
+save vsupply#branch xdut.xmixer.lo_gate_p xdut.xmixer.lo_gate_n xdut.mixer_p xdut.mixer_n xdut.xmixer.xcore.tail_p xdut.xmixer.xcore.tail_n
+tran 4p 30n 0 4p
+meas tran supply_current avg vsupply#branch from=10n to=29.917n
+let off_current_ua = -supply_current * 1e6
+print off_current_ua
+
+* Largest voltage between drain, gate and source of each switch. The body sits at vss under a channel
+* held near vdd, so the gate oxide sees the gate against the channel, not against the body.
+let gate_p = v(xdut.xmixer.lo_gate_p)
+let gate_n = v(xdut.xmixer.lo_gate_n)
+let out_p = v(xdut.mixer_p)
+let out_n = v(xdut.mixer_n)
+let tail_p = v(xdut.xmixer.xcore.tail_p)
+let tail_n = v(xdut.xmixer.xcore.tail_n)
+let switch_stress_v = 0
+* drain to gate
+let switch_stress_v = max(switch_stress_v, vecmax(abs(out_p - gate_p)))
+let switch_stress_v = max(switch_stress_v, vecmax(abs(out_n - gate_n)))
+let switch_stress_v = max(switch_stress_v, vecmax(abs(out_n - gate_p)))
+let switch_stress_v = max(switch_stress_v, vecmax(abs(out_p - gate_n)))
+* gate to source
+let switch_stress_v = max(switch_stress_v, vecmax(abs(gate_p - tail_p)))
+let switch_stress_v = max(switch_stress_v, vecmax(abs(gate_n - tail_p)))
+let switch_stress_v = max(switch_stress_v, vecmax(abs(gate_p - tail_n)))
+let switch_stress_v = max(switch_stress_v, vecmax(abs(gate_n - tail_n)))
+* drain to source
+let switch_stress_v = max(switch_stress_v, vecmax(abs(out_p - tail_p)))
+let switch_stress_v = max(switch_stress_v, vecmax(abs(out_n - tail_p)))
+let switch_stress_v = max(switch_stress_v, vecmax(abs(out_n - tail_n)))
+let switch_stress_v = max(switch_stress_v, vecmax(abs(out_p - tail_n)))
+print switch_stress_v
+destroy all
+
+* lo and rf tone off
+alterparam signals = 0
+reset
+alter venable dc = 0
+save vsupply#branch
+tran 1n 30n
+meas tran supply_current avg vsupply#branch from=10n to=30n
+let off_current_ua = -supply_current * 1e6
+print off_current_ua
+.endc
+.end

@@ -104,7 +104,7 @@ The production reading is the differential IF amplitude in volts (peak) with a -
 100 ohm differential source, at 27 C, 1.8 V and code 8. `frontend.trim.pick_code(reading)` returns the code. A
 source-referred reading moves with 20 log|1 + S11| as well as with the pin-referred gain, and a process corner
 moves the two in another ratio than a mismatch sample does, so the map from reading to code comes from the
-model. Model runs of the three process corners and 12 mismatch samples at 27 C and 1.8 V give 0.717 dB of gain
+model. Model runs of the three process corners and 12 mismatch samples at 27 C and 1.8 V give 0.789 dB of gain
 correction per dB of reading error (a least-squares fit), and the typical part's model gain against code turns
 the correction into the code whose gain lies nearest. The procedure refuses a missing, non-finite, zero or
 negative reading, and one whose implied correction lies more than 1 dB beyond the codes' reach. Its table,
