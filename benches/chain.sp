@@ -26,7 +26,7 @@ rlo_n lo_src_n lo_n 50
 
 .control
 save rf_p rf_n if_p if_n
-tran 8p 150n 0 8p
+tran 10p 150n 0 10p
 let rf = v(rf_p) - v(rf_n)
 let if = v(if_p) - v(if_n)
 set wr_singlescale

@@ -314,6 +314,14 @@ Model IIP3 above the two-tone transient
 Testbenches
 -----------
 
+Sign-off over 130 CPU minutes
+   With the power-down rows in, one whole ``signoff run signoff/frontend.toml`` took 135 CPU minutes (bash's
+   ``times``, clean clone of commit 79418b1), 76 of them in the trim testbench, where 10 of the 11 parts were
+   trimmed off code 8 and so ran nine chain transients each. The chain transients now step at 10 ps in place of
+   8 ps, which moved the gain by +0.007, +0.001 and +0.010 dB at tt, ss_cold and ff_hot (``chain``, extracted)
+   and saves a fifth of each run. The trim table was made from 8 ps runs. The shift is under a tenth of one
+   code's step, so it was not regenerated.
+
 Settling times read 44 us
    A bare ``>`` in an ngspice control line redirects the output to a file, so a comparison written that way gave
    a wrong value without an error. Comparisons in control code are written ``gt``, ``ge`` and ``le``, and the

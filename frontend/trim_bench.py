@@ -15,6 +15,9 @@ READ_AT = (1.8, 27)
 EVALUATE_AT = [(1.62, -40), (1.62, 85), (1.98, -40), (1.98, 85)]
 SAVED = "rf_p rf_n if_p if_n"
 
+# 10 ps moves the gain by under 0.01 dB against 8 ps and saves a fifth of the run
+TRANSIENT = "tran 10p 150n 0 10p"
+
 
 def chain_circuit():
     """The chain bench's circuit, without its title and analyses, with its includes made absolute."""
@@ -60,7 +63,7 @@ class Chain:
         self.runs += 1
         waveform = self.folder / f"{self.name}_{self.runs}.txt"
         lets = [f"let {name} = {expression}" for name, expression in columns.items()]
-        for command in ("tran 8p 150n 0 8p", *lets, f"wrdata {waveform} {' '.join(columns)}", "destroy all"):
+        for command in (TRANSIENT, *lets, f"wrdata {waveform} {' '.join(columns)}", "destroy all"):
             self.spice.command(command)
         return waveform
 

@@ -10,7 +10,7 @@ from . import trim
 from .conversion import WINDOW_S, conversion_gain
 from .measure import MeasureError, read_wrdata
 from .ngspice_shared import SimulationError
-from .trim_bench import READ_AT, SAVED, Chain, chain_circuit
+from .trim_bench import READ_AT, SAVED, TRANSIENT, Chain, chain_circuit
 
 ROOT = Path(__file__).resolve().parent.parent
 SENSE_DEVICES = ROOT / "benches" / "sense_devices.inc"
@@ -138,7 +138,7 @@ class Part(Chain):
         if margins:
             vectors = [(name, f"@m.xsense_{name}.msky130_fd_pr__{model}") for name, model in self.devices]
             commands += [f"save {device}[vds] {device}[vdsat]" for _, device in vectors]
-        commands += ["tran 8p 150n 0 8p", "let rf = v(rf_p) - v(rf_n)", "let if = v(if_p) - v(if_n)", f"wrdata {waveform} rf if"]
+        commands += [TRANSIENT, "let rf = v(rf_p) - v(rf_n)", "let if = v(if_p) - v(if_n)", f"wrdata {waveform} rf if"]
         if margins:
             commands += [f"let margin_{name} = {device}[vds] - {device}[vdsat]" for name, device in vectors]
             commands.append(f"wrdata {margin_file} " + " ".join(f"margin_{name}" for name, _ in vectors))

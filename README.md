@@ -6,6 +6,7 @@ A SKY130 hard macro that takes a 2.40 to 2.48 GHz signal at two differential 50 
 The input match works at low current: a MIM capacitor across each input device's Cgs lets Ls, Lg and
 Cgs + Cex resonate at 2.44 GHz and present 50 ohms with a small device at about 0.6 mA a half. Lg is the bond
 wire in series with an on-chip gate spiral, so Ct stays near 0.4 pF and the input runs at a usable fT.
+An `enable` pin puts the macro into power-down, where every bias node is held at a rail.
 
 ```
  rf_p ─Lg─┬─Lgate─Cdc─┐  ┌─────┐ Cc ┌───────┐    ┌───────────┐
@@ -19,6 +20,7 @@ wire in series with an on-chip gate spiral, so Ct stays near 0.4 pF and the inpu
              ┌──────────────┴──────────┴────────────────┴──┐
              │     reference: beta multiplier, start-up     │
              └──────────────────────────────────────────────┘
+   enable ─┤ mode_control ├─ en, en_n to every block
 ```
 
 The LNA is a differential inductively degenerated cascode with spiral tank loads. It is AC coupled, with no
@@ -92,6 +94,7 @@ them are in `doc/design_review.rst`.
 | lo_p, lo_n | input | LO, 2.41 GHz, 300 mV peak a pin in antiphase from 50 ohms, AC coupled inside |
 | if_p, if_n | output | IF, into 2 pF in parallel with 10 kohm a side |
 | code0 to code3 | input | trim code, static CMOS levels; code 8 (1000) is mid code |
+| enable | input | high for receive, low for power-down, a static CMOS level |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 The LNA current is (19 + code)/27 of its nominal value, 0.70 at code 0 and 1.26 at code 15. The 19 fixed
@@ -110,6 +113,27 @@ the correction into the code whose gain lies nearest. The procedure refuses a mi
 negative reading, and one whose implied correction lies more than 1 dB beyond the codes' reach. Its table,
 `frontend/trim_table.json`, is written by `make trim-table`. The datasheet (`doc/datasheet.rst`) gives the
 procedure as production test runs it.
+
+## Power-down
+
+With `enable` low the macro is off. `mode_control` buffers the pin into `en` and `en_n`, and no block reads
+the pin itself. Each block holds its bias nodes at a rail, because a bias line left to discharge through a
+diode-connected device decays as 1/t and its current never settles:
+
+| Block | Held off by |
+|---|---|
+| `reference` | vn and the start-up's kick gate at vss, vp at vdd, and a pfet in series at the top of the start-up's pull-up chain, so the pull-ups draw nothing |
+| `trim_mirror` | iin at vdd, and each bit's first gate a NAND with `en`, so every unit gate is held at vdd |
+| `lna` | gate and cascode lines at vss |
+| `mixer_bias` | ibias and lo_bias at vdd, gate_bias at vss, and an nfet that opens the switch replica's leg |
+| `if_buffer` | bias line at vss, and a 40/0.35 um pfet in each follower's drain |
+
+The switch gates go to vdd rather than vss because the idle mixer outputs sit at vdd: with the gates at vss,
+the running LO would put vdd plus its swing from drain to gate. When `enable` rises the start-up finds vn low
+and kicks the reference. The slowest currents to settle are the LNA pair's, through its 31 kohm gate resistors
+against the 7 pF DC-block node, and the mixer transconductors', through the replica that sets their gate line.
+
+POWER_DOWN_TABLE
 
 ## Set-up and test
 
