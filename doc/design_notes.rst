@@ -217,6 +217,9 @@ Supply term of 0.3 dB after the reference was mended
       schematic), but cost 0.12 dB of noise figure at slow and 85 C, and no replica width then held the
       replica ratio within 3% at both ss_cold and ff_hot (3.9% at ff_hot, code 15). It was not taken.
 
+   With the power-down devices in and the chain transients at 10 ps the term is 0.312 dB (``trim``, tt, whole
+   ``signoff run`` of commit 0ac7866), 0.002 dB of it from the IF buffer's drain switches.
+
 Trim procedure
 --------------
 

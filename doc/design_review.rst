@@ -300,7 +300,7 @@ remaining cells, against the circuits as built, before the power-down was drawn 
        and pads (about 20 fF a 100 um, 5% of the tank, 0.4 to 0.5 dB at 2.40 GHz).
      - minor
      - The nets that leave the macro keep their estimates outside the top cell.
-     - none yet, the top cell is not drawn
+     - none yet, the top cell is not drawn (``signoff/pending``)
    * - 30
      - An IF buffer drain switch sized for its drop alone (40/0.15 um) lets 1.2 uA a side from the followers
        into the 10 kohm IF loads at fast, 85 C, 1.98 V, because the followers' gates sit at vdd on the mixer's

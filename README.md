@@ -28,52 +28,60 @@ interstage match, into a double-balanced Gilbert mixer with res_high_po loads an
 IF leaves through an LVT source follower on each side. A beta-multiplier constant-gm reference with cascoded
 outputs biases every block, and the LNA bias passes through a 4-bit binary-weighted mirror whose code sits on
 pins. Production test reads one IF amplitude at 27 C, 1.8 V and mid code, and `frontend/trim.py` picks the
-code. The cells `lna_core`, `mixer_core` and `trim_mirror` are drawn (`layout/draw.py`); the passives,
-inductors, reference and IF buffer are simulated from their schematics.
+code. The cells `lna_core`, `mixer_core` and `trim_mirror` are drawn (`layout/draw.py`). The passives,
+inductors, reference, mixer bias, IF buffer and mode control are simulated from their schematics.
 
 ![The drawn cells: trim_mirror above, lna_core and mixer_core below](doc/layout.png)
 
 ## Results
 
 Every transistor figure below comes from one whole `signoff run signoff/frontend.toml` on a clean clone of
-commit 3e6ed14, with `lna_core`, `mixer_core` and `trim_mirror` simulated from their extracted layouts
-(capacitance only) and the reference and IF buffer from their schematics. The testbench that made each figure
-is named, and model figures say so. Corners are tt (1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, res and cap
-high) and ff_hot (fast, 1.98 V, 85 C, res and cap low); mismatch samples are at tt.
+commit 0ac7866, with `lna_core`, `mixer_core` and `trim_mirror` simulated from their extracted layouts
+(capacitance only) and the reference, mixer bias, IF buffer and mode control from their schematics. The
+testbench that made each figure is named, and model figures say so. Corners are tt (1.8 V, 27 C), ss_cold (slow,
+1.62 V, -40 C, res and cap high) and ff_hot (fast, 1.98 V, 85 C, res and cap low). Mismatch samples are at tt.
+Every figure is taken with `enable` high except those of the power-down section below.
 
 | Figure | Limit | Result | Worst at | Testbench |
 |---|---|---|---|---|
-| Conversion gain, mid code, typical | at least 14 dB | 19.99 dB | tt | `chain` |
-| Conversion gain after trim, corners (1.62 and 1.98 V by -40 and 85 C each) | at least 14 dB | 19.71 to 20.34 dB | ss_cold | `trim` |
-| Conversion gain after trim, 8 mismatch samples | at least 14 dB | 19.61 to 20.16 dB | sample 3 | `trim` |
-| Trimmed gain spread, corners and samples | at most 2 dB | 0.73 dB (untrimmed 1.77 dB) | | `trim` |
-| Trimmed gain spread, corners alone (own goal) | no wider than untrimmed | 0.63 dB (untrimmed 1.37 dB) | | `trim` |
+| Conversion gain, mid code, typical | at least 14 dB | 20.00 dB (19.99 dB in the run of 62e181a) | tt | `chain` |
+| Conversion gain after trim, corners (1.62 and 1.98 V by -40 and 85 C each) | at least 14 dB | 19.79 to 20.34 dB | tt | `trim` |
+| Conversion gain after trim, 8 mismatch samples | at least 14 dB | 19.74 to 20.24 dB | sample 4 | `trim` |
+| Trimmed gain spread, corners and samples | at most 2 dB | 0.61 dB (untrimmed 1.38 dB) | | `trim` |
+| Trimmed gain spread, corners alone (own goal) | no wider than untrimmed | 0.55 dB (untrimmed 1.38 dB) | | `trim` |
 | S11, 2.40 to 2.48 GHz, every code | at most -8 dB | -13.9 dB | ss_cold, code 0 | `s11` |
-| LNA noise figure at 2.44 GHz | at most 6 dB | 3.69 to 3.80 dB | tt | `noise` |
+| LNA noise figure at 2.44 GHz | at most 6 dB | 3.69 to 3.80 dB (3.8043 dB at tt, 3.8041 dB in the run of 62e181a) | tt | `noise` |
 | LNA noise figure, 85 C, 1.62 and 1.98 V, slow and typical (own row) | at most 6 dB | 4.31 to 5.04 dB | ss_cold, 85 C, 1.62 V | `noise` |
-| LNA noise figure of the trimmed part at its code, corners and samples (own rows) | at most 6 dB | 4.73 dB | ss_cold, 85 C | `trim` |
+| LNA noise figure of the trimmed part at its code, corners and samples (own rows) | at most 6 dB | 4.66 dB | ss_cold, 85 C | `trim` |
 | Chain IIP3, mid code (model) | at least -20 dBm | -13.11 dBm | ss_cold | `model` |
 | Chain IIP3, code 15 (model, own row) | at least -20 dBm | -13.17 dBm | ss_cold | `model` |
-| Chain IIP3, two tones of -40 dBm, at the pins (own row) | at least -20 dBm | -17.11 dBm | tt | `two_tone` |
+| Chain IIP3, two tones of -40 dBm, at the pins (own row) | at least -20 dBm | -17.10 dBm | tt | `two_tone` |
 | Model against transistors, conversion gain at mid code | within 1 dB | 0.07 dB | ss_cold | `model` |
 | LNA stability, least mu to 100 GHz, differential and common mode, codes 0, 8 and 15 | at least 1 | 1.0091 | ss_cold, code 0, 100 GHz | `stability` |
 | Supply power, 1.8 V, 27 C, typical | at most 5 mW | 3.79 mW | tt | `power` |
 | Start-up, reference current after 10 us and 1 ms ramps over its designed value, 10 samples | at least 0.95 | 1.000 | ss_cold | `startup` |
-| Least Vds - Vdsat, LNA and mixer, LO running, 1.62 V, slow, -40 C, 10 samples, codes 0, 8 and 15 | at least 50 mV | 157.7 mV | ss_cold sample 3 | `startup`, `saturation` |
-| Least Vds - Vdsat, as above, fast, 85 C, codes 0, 8 and 15 (own rows) | at least 50 mV | 134.4 mV | ff_hot, code 0 | `startup`, `saturation` |
-| Start-up circuit current after the ramps, 10 samples (own row) | under 1 uA | 1.35 nA | ss_cold | `startup` |
+| Least Vds - Vdsat, LNA and mixer, LO running, 1.62 V, slow, -40 C, 10 samples, codes 0, 8 and 15 | at least 50 mV | 139.5 mV | ss_cold sample 6, code 0 | `startup`, `saturation` |
+| Least Vds - Vdsat, as above, fast, 85 C, codes 0, 8 and 15 (own rows) | at least 50 mV | 135.1 mV | ff_hot, code 0 | `startup`, `saturation` |
+| Start-up circuit current after the ramps, 10 samples (own row) | under 1 uA | 1.25 nA | ss_cold sample 4 | `startup` |
 | Tank peak, code 8 (own row) | 2.40 to 2.48 GHz | 2.41 to 2.465 GHz | ss_cold | `lna_gain` |
-| Gain rise from 1.62 to 1.98 V, typical, code 8 (own row) | at most 0.3 dB | 0.310 dB, open | tt | `trim` |
-| Chain DSB noise figure (stretch, an estimate from .noise at frozen LO phases) | at most 12 dB | 8.72 to 9.23 dB | ff_hot | `chain_noise` |
-| Yield, 200 trimmed samples at 1.62 V, -40 and 85 C (stretch) | at least 99% | 200 of 200 (100%), gain 19.61 dB and margin 81.3 mV at worst | seeds 3 and 45 | `make yield` on acd6f1a |
+| Gain rise from 1.62 to 1.98 V, typical, code 8 (own row) | at most 0.3 dB | 0.312 dB, open | tt | `trim` |
+| Chain DSB noise figure (stretch, an estimate from .noise at frozen LO phases) | at most 12 dB | 8.72 to 9.24 dB | ff_hot | `chain_noise` |
+| Yield, 200 trimmed samples at 1.62 V, -40 and 85 C (stretch) | at least 99% | 200 of 200 (100%), gain 19.61 dB and margin 81.3 mV at worst | seeds 3 and 45 | `make yield` on acd6f1a, before the power-down devices |
 
-The planted faults are caught in the same run: with the reference's start-up kick tied to ground the part does
-not start (`startup`), and with the mixer's degeneration resistor drawn with w and l swapped the model's chain
-IIP3 falls under -20 dBm (`model`). The model reads 5.4 dB above the two-tone transient at typical, because its
-third-order coefficients come from dc runs, so the transistors' two-tone IIP3 is held to the limit as well.
+The trim moves ss_cold to code 13 and ff_hot to code 5, and the samples to codes 7 to 11. The mismatch samples
+are not those of earlier runs, because the power-down devices take their own mismatch draws.
+
+The planted faults are caught in the same run. With the reference's start-up kick tied to ground the part never
+wakes (`wake_up`, `mode_change`). With the mixer's degeneration resistor drawn with w and l swapped the model's
+chain IIP3 falls under -20 dBm (`model`). With the trim mirror's bit NANDs tied as plain inverters, so that `en`
+no longer clears the bits, the trim mirror's outputs carry 8 to 30 nA after power-down entry (`trim_off_output`,
+`trim_mirror_off`). The model reads 5.4 dB above the two-tone transient at typical, because its third-order
+coefficients come from dc runs, so the transistors' two-tone IIP3 is held to the limit as well.
 
 The drawn cells pass DRC (the kit's KLayout deck and Magic's rules) and LVS, and each holds one row of its
-own on its extracted netlist at the three corners, from the run of commit 94a454c (the cells are unchanged since):
+own on its extracted netlist at the three corners. The figures of `lna_core` and `mixer_core` come from the run
+of commit 94a454c (the cells are unchanged since), and that of `trim_mirror`, redrawn for power-down, from
+`signoff run signoff/trim_mirror.toml` on its drawing as committed in 79418b1:
 
 | Cell | Row | Limit | Result | Testbench |
 |---|---|---|---|---|
@@ -81,8 +89,8 @@ own on its extracted netlist at the three corners, from the run of commit 94a454
 | `mixer_core` | share of a transconductor's current that the quad steers to its output, LO static | at least 99% | 99.999% | `mixer_core` |
 | `trim_mirror` | output over input current against (19 + code)/5, codes 0, 8 and 15 | within 1% | 0.90% | `trim_mirror` |
 
-The datasheet is `doc/datasheet.rst`, and the 200-sample record is `doc/yield.rst`. The open row is listed in
-`signoff/pending`. The crossings of the specification's ranges outside the three corners (`make crossings`) and
+The datasheet is `doc/datasheet.rst`, and the 200-sample record is `doc/yield.rst`. The open row and the top
+cell not yet drawn are listed in `signoff/pending`. The crossings of the specification's ranges outside the three corners (`make crossings`) and
 the design failures met on the way are in `doc/design_notes.rst`; the review findings and the rows that cover
 them are in `doc/design_review.rst`.
 
@@ -133,7 +141,27 @@ the running LO would put vdd plus its swing from drain to gate. When `enable` ri
 and kicks the reference. The slowest currents to settle are the LNA pair's, through its 31 kohm gate resistors
 against the 7 pF DC-block node, and the mixer transconductors', through the replica that sets their gate line.
 
-POWER_DOWN_TABLE
+The power-down figures come from the same run of commit 0ac7866:
+
+| Figure | Limit | Result | Worst at | Testbench |
+|---|---|---|---|---|
+| Supply current, enable low, LO and RF tone running (own row) | at most 1 uA | 0.204 uA (0.013 uA at tt) | ff_hot | `power_down` |
+| Supply current, enable low, LO and tone off (own row) | at most 1 uA | 0.188 uA | ff_hot | `power_down` |
+| Largest voltage across a switch of the quad, drain, gate and source, enable low, LO running (own row) | at most vdd, 1.98 V | 0.32 V | ff_hot | `power_down` |
+| Wake-up, enable rising to every current read within 2%, codes 3, 8 and 15 (own row) | at most 5 us | 1.47 to 2.65 us | ss_cold, code 15 | `mode_change` |
+| Supply current after a 10 us supply ramp with enable held low (own row) | at most 1 uA | 0.195 uA | ff_hot | `mode_change` |
+| Restart after a 100 ns power-down pulse (own row) | at most 5 us | 1.28 to 2.29 us | ss_cold, code 15 | `mode_change` |
+| Trim mirror outputs 0.4 to 0.5 us after power-down entry, code 15 (own row) | at most 1 nA | 0.12 nA | ff_hot | `trim_mirror_off` |
+| Start-up from enable, reference current over its designed value, 10 samples (own row) | at least 0.95 | 1.000 | ss_cold | `startup` |
+| Start-up circuit current after the wake-up, 10 samples (own row) | under 1 uA | 1.28 nA | ss_cold sample 4 | `startup` |
+| Least Vds - Vdsat, LNA and mixer, LO running after the wake-up, 10 samples (own row) | at least 50 mV | 142.6 mV | ss_cold sample 6 | `startup` |
+
+The wake-up reads the supply current, the reference's core and outputs, each LNA source inductor's current, the
+IF buffer's sinks, the mixer bias mirror and the mixer transconductors' sink voltages, each against an operating
+point with `enable` high at the designed state. The LNA's currents are the last to settle (2.65 us at ss_cold),
+then the mixer transconductors' (2.20 us), and the reference settles in about 0.4 us. The settled values come
+from the operating point and not from the transient's end, so a part that never starts reads the whole 6 us
+window and fails.
 
 ## Set-up and test
 
@@ -156,13 +184,16 @@ on each configuration in `signoff/` (the chain, and the three drawn cells with t
 make check
 ```
 
-`.ci/run` installs the packages, runs `make check` and prints `signoff/pending`. It took 10 minutes on 8 cores
-on a clean clone of commit 94a454c; one extracted chain transient takes 45 CPU seconds, three times the
-schematic's. The corners and limits in `signoff/corners.toml` and `signoff/frontend.limits.toml` are copies of
-the project's lock and are never edited; `signoff lock` compares them, and refreshing them is a maintenance
-step. Three longer runs stay outside CI and record their results: `make trim-table` rewrites the procedure's
-table, `make crossings` reruns the crossings table, and `make yield` runs the 200-sample Monte Carlo at 1.62 V
-into `doc/yield.rst`. `make plots` redraws the datasheet's plots in `doc/plots/`; it needs matplotlib
+`.ci/run` installs the packages, runs `make check`, and prints `signoff/pending`, its own CPU minutes with those of
+every process it ran (bash's `times`), its wall minutes and each configuration's verdict. The CPU figure is the one
+to hold, because a later machine may have two cores. The chain's own `signoff run` took 117 CPU minutes and 21
+minutes on 8 cores on a clean clone of commit 0ac7866, about 62 of them in the trim testbench (`make check` adds
+the three drawn cells and the unit tests). One extracted chain transient takes about 40 CPU seconds at its 10 ps
+step with every core busy. The corners and limits in `signoff/corners.toml` and `signoff/frontend.limits.toml` are
+copies of the project's lock and are never edited; `signoff lock` compares them, and refreshing them is a
+maintenance step. Three longer runs stay outside CI and record their results: `make trim-table` rewrites the
+procedure's table, `make crossings` reruns the crossings table, and `make yield` runs the 200-sample Monte Carlo at
+1.62 V into `doc/yield.rst`. `make plots` redraws the datasheet's plots in `doc/plots/`; it needs matplotlib
 (`python3 -m pip install matplotlib`), which nothing else uses.
 
 ## Layout of the repository
