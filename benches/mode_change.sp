@@ -2,6 +2,10 @@ supply ramp with enable low, wake-up from enable, and restart after a short powe
 .include ../circuits/frontend.spice
 
 .param code=8
+.param bit0={code - 2*floor(code/2)}
+.param bit1={floor(code/2) - 2*floor(code/4)}
+.param bit2={floor(code/4) - 2*floor(code/8)}
+.param bit3={floor(code/8) - 2*floor(code/16)}
 .param tramp=10u
 .param twake=12u
 .param tpulse=19u
@@ -14,10 +18,10 @@ xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 enable vdd 0 frontend
 
 * supply and code pins ramp together, as a register on the same rail would
 vsupply vdd 0 dc {vdd*held} pwl(0 {vdd*held} {tramp} {vdd})
-vcode0 code_src0 0 dc {vdd*held*(floor(code/1) - 2*floor(code/2))} pwl(0 {vdd*held*(floor(code/1) - 2*floor(code/2))} {tramp} {vdd*(floor(code/1) - 2*floor(code/2))})
-vcode1 code_src1 0 dc {vdd*held*(floor(code/2) - 2*floor(code/4))} pwl(0 {vdd*held*(floor(code/2) - 2*floor(code/4))} {tramp} {vdd*(floor(code/2) - 2*floor(code/4))})
-vcode2 code_src2 0 dc {vdd*held*(floor(code/4) - 2*floor(code/8))} pwl(0 {vdd*held*(floor(code/4) - 2*floor(code/8))} {tramp} {vdd*(floor(code/4) - 2*floor(code/8))})
-vcode3 code_src3 0 dc {vdd*held*(floor(code/8) - 2*floor(code/16))} pwl(0 {vdd*held*(floor(code/8) - 2*floor(code/16))} {tramp} {vdd*(floor(code/8) - 2*floor(code/16))})
+vcode0 code_src0 0 dc {vdd*held*bit0} pwl(0 {vdd*held*bit0} {tramp} {vdd*bit0})
+vcode1 code_src1 0 dc {vdd*held*bit1} pwl(0 {vdd*held*bit1} {tramp} {vdd*bit1})
+vcode2 code_src2 0 dc {vdd*held*bit2} pwl(0 {vdd*held*bit2} {tramp} {vdd*bit2})
+vcode3 code_src3 0 dc {vdd*held*bit3} pwl(0 {vdd*held*bit3} {tramp} {vdd*bit3})
 rcode0 code_src0 code0 1k
 rcode1 code_src1 code1 1k
 rcode2 code_src2 code2 1k

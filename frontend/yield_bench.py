@@ -100,14 +100,14 @@ def _replace_line(text, pattern, lines):
 def part_circuit():
     """The chain bench's circuit, with the supply, code and enable pins ramping from 0 while held is 0, and the sense devices."""
     supply = ["vsupply vdd 0 dc {vdd*held} pwl(0 {vdd*held} {tramp} {vdd})"]
-    code_pins = []
+    register_pins = []
     for bit in range(4):
         level = f"(floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)}))"
-        code_pins += [f"vcode{bit} code_src{bit} 0 dc {{vdd*held*{level}}} pwl(0 {{vdd*held*{level}}} {{tramp}} {{vdd*{level}}})",
+        register_pins += [f"vcode{bit} code_src{bit} 0 dc {{vdd*held*{level}}} pwl(0 {{vdd*held*{level}}} {{tramp}} {{vdd*{level}}})",
                       f"rcode{bit} code_src{bit} code{bit} 1k"]
-    code_pins += ["venable enable_src 0 dc {vdd*held} pwl(0 {vdd*held} {tramp} {vdd})", "renable enable_src enable 1k"]
+    register_pins += ["venable enable_src 0 dc {vdd*held} pwl(0 {vdd*held} {tramp} {vdd})", "renable enable_src enable 1k"]
     circuit = _replace_line(chain_circuit(), r"vsupply\s.*", supply)
-    circuit = _replace_line(circuit, r"""\.include\s+["']?\S*register_pins\.inc["']?[ \t]*""", code_pins)
+    circuit = _replace_line(circuit, r"""\.include\s+["']?\S*register_pins\.inc["']?[ \t]*""", register_pins)
     return "\n".join([
         circuit,
         ".param held=1",
