@@ -5,7 +5,7 @@ receive chain, conversion gain at one code
 .param rf_emf=4.472m
 .param lo_emf=0.3
 
-xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 enable vdd 0 frontend
+xdut rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n code0 code1 code2 code3 enable vdd 0 frontend
 vsupply vdd 0 {vdd}
 
 * -40 dBm available at 2.40 GHz, 50 ohms a pin, with an ac part for the trim bench's noise run
@@ -14,23 +14,20 @@ vrf_n rf_src_n 0 dc 0 ac 0.5 180 sin(0 {rf_emf} 2.40g 0 0 180)
 rrf_p rf_src_p rf_p 50
 rrf_n rf_src_n rf_n 50
 
-* lo at 2.41 GHz, 300 mV a pin through 50 ohms
-vlo_p lo_src_p 0 dc 0 sin(0 {lo_emf} 2.41g 0 0 0)
-vlo_n lo_src_n 0 dc 0 sin(0 {lo_emf} 2.41g 0 0 180)
-rlo_p lo_src_p lo_p 50
-rlo_n lo_src_n lo_n 50
+.include lo_quadrature.inc
 
 .include register_pins.inc
 
 .include if_loads.inc
 
 .control
-save rf_p rf_n if_p if_n
+save rf_p rf_n if_i_p if_i_n if_q_p if_q_n
 tran 10p 150n 0 10p
 let rf = v(rf_p) - v(rf_n)
-let if = v(if_p) - v(if_n)
+let if_i = v(if_i_p) - v(if_i_n)
+let if_q = v(if_q_p) - v(if_q_n)
 set wr_singlescale
 set wr_vecnames
-wrdata chain.txt rf if
+wrdata chain.txt rf if_i if_q
 .endc
 .end

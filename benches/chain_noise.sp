@@ -4,7 +4,7 @@ chain double-sideband noise figure, an estimate from .noise at frozen lo phases
 .param code=8
 .param lo_emf=0.3
 
-xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 enable vdd 0 frontend
+xdut rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n code0 code1 code2 code3 enable vdd 0 frontend
 vsupply vdd 0 {vdd}
 
 * 100 ohm differential source, noiseless so that every noise counted is the chain's own
@@ -13,10 +13,7 @@ rrf_p rf_src_p rf_p 50 noisy=0
 rrf_n rf_src_n rf_n 50 noisy=0
 rreturn rf_src_n 0 1meg noisy=0
 
-vlo_p lo_src_p 0 dc 0 sin(0 {lo_emf} 2.41g 0 0 0)
-vlo_n lo_src_n 0 dc 0 sin(0 {lo_emf} 2.41g 0 0 180)
-rlo_p lo_src_p lo_p 50
-rlo_n lo_src_n lo_n 50
+.include lo_quadrature.inc
 
 .include register_pins.inc
 
@@ -24,20 +21,20 @@ rlo_n lo_src_n lo_n 50
 
 * The lo is ac coupled, so a dc level at the lo pins never reaches the switches. A current between the switch
 * gates holds the quad at one phase instead.
-isteer xdut.xmixer.lo_gate_p xdut.xmixer.lo_gate_n dc 0
+isteer xdut.xmixer_i.lo_gate_p xdut.xmixer_i.lo_gate_n dc 0
 
 .control
 * conversion gain from the source emf
-save rf_src_p rf_src_n if_p if_n xdut.xmixer.lo_gate_p xdut.xmixer.lo_gate_n
+save rf_src_p rf_src_n if_i_p if_i_n xdut.xmixer_i.lo_gate_p xdut.xmixer_i.lo_gate_n
 tran 4p 150n 0 4p
 let emf = v(rf_src_p) - v(rf_src_n)
-let if = v(if_p) - v(if_n)
+let if = v(if_i_p) - v(if_i_n)
 set wr_singlescale
 set wr_vecnames
 wrdata chain_noise.txt emf if
 
 * lo swing across the switch gates, over the last 100 ns
-let lo = v(xdut.xmixer.lo_gate_p) - v(xdut.xmixer.lo_gate_n)
+let lo = v(xdut.xmixer_i.lo_gate_p) - v(xdut.xmixer_i.lo_gate_n)
 let late = time >= 50n
 let lo_swing = (vecmax(lo * late) - vecmin(lo * late)) / 2
 print lo_swing
@@ -48,7 +45,7 @@ destroy all
 save all
 alter isteer dc = 10u
 op
-let lo_ohms = (v(xdut.xmixer.lo_gate_p) - v(xdut.xmixer.lo_gate_n)) / 10u
+let lo_ohms = (v(xdut.xmixer_i.lo_gate_p) - v(xdut.xmixer_i.lo_gate_n)) / 10u
 print lo_ohms
 set ohms = $&lo_ohms
 alter isteer dc = 0
@@ -64,7 +61,7 @@ destroy all
 foreach phase 0 0.3827 0.7071 0.9239 1 0.9239 0.7071 0.3827
   let steer = $phase * $swing / $ohms
   alter isteer dc = $&steer
-  noise v(if_p, if_n) vin lin 1 10meg 10meg
+  noise v(if_i_p, if_i_n) vin lin 1 10meg 10meg
   let frozen_if_noise = onoise_spectrum^2
   print frozen_if_noise
   destroy all

@@ -3,7 +3,7 @@ lna pin-to-tank gain at one code, mixer as load
 
 .param code=8
 
-xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 enable vdd 0 frontend
+xdut rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n code0 code1 code2 code3 enable vdd 0 frontend
 vsupply vdd 0 {vdd}
 
 vrf_p rf_src_p 0 dc 0 ac 0.5
@@ -11,8 +11,7 @@ vrf_n rf_src_n 0 dc 0 ac 0.5 180
 rrf_p rf_src_p rf_p 50
 rrf_n rf_src_n rf_n 50
 
-rlo_p lo_p 0 50
-rlo_n lo_n 0 50
+.include lo_off.inc
 
 .include register_pins.inc
 

@@ -8,12 +8,16 @@ mixer and if buffer, conversion gain and load drop
 vsupply_mixer vdd_mixer 0 {vdd}
 vsupply_buffer vdd_buffer 0 {vdd}
 
-xmix in_p in_n lo_p lo_n mix_p mix_n mix_bias vdd_mixer 0 vdd_mixer 0 mixer
+xmix_bias mix_bias gate_bias lo_bias vdd_mixer 0 vdd_mixer 0 mixer_bias
+xdecouple_gate gate_bias 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xdecouple_lo lo_bias 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xmix in_p in_n lo_p lo_n mix_p mix_n gate_bias lo_bias vdd_mixer 0 mixer
 xbuf mix_p mix_n if_p if_n buffer_bias 0 vdd_buffer 0 if_buffer
 
-* bias currents, standing in for the reference outputs (the mixer's is pulled from its pfet mirror)
+* bias currents, standing in for the reference outputs (the mixer's is pulled from its pfet mirror, the
+* buffer's is its half of the line that the i and q buffers share)
 imix_bias mix_bias 0 20u
-ibuffer_bias vdd_buffer buffer_bias 20u
+ibuffer_bias vdd_buffer buffer_bias 10u
 
 * tank stand-in, 900 ohms a side with its dc at vdd
 vrf_p rf_src_p 0 dc {vdd} sin({vdd} {rf_amplitude} 2.40g 0 0 0)

@@ -14,7 +14,7 @@ supply ramp with enable low, wake-up from enable, and restart after a short powe
 .param held=1
 .csparam tstop={trestart+6.5u}
 
-xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 enable vdd 0 frontend
+xdut rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n code0 code1 code2 code3 enable vdd 0 frontend
 
 * supply and code pins ramp together, as a register on the same rail would
 vsupply vdd 0 dc {vdd*held} pwl(0 {vdd*held} {tramp} {vdd})
@@ -35,8 +35,7 @@ renable enable_src enable 1k
 * lo and rf off
 rrf_p rf_p 0 50
 rrf_n rf_n 0 50
-rlo_p lo_p 0 50
-rlo_n lo_n 0 50
+.include lo_off.inc
 
 .include if_loads.inc
 
@@ -53,9 +52,9 @@ set probes = ( $probes @m.xdut.xreference.xm1.msky130_fd_pr__nfet_01v8[id] @m.xd
 set probes = ( $probes @m.xdut.xreference.xmc3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xreference.xmc4.msky130_fd_pr__nfet_01v8_lvt[id] )
 set probes = ( $probes @m.xdut.xreference.xmo_buffer1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xreference.xmo_buffer2.msky130_fd_pr__pfet_01v8[id] )
 set probes = ( $probes l.xdut.xlna.xls_p.l1#branch l.xdut.xlna.xls_n.l1#branch )
-set probes = ( $probes @m.xdut.xbuffer.xsink_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbuffer.xsink_n.msky130_fd_pr__nfet_01v8[id] )
-set probes = ( $probes @m.xdut.xmixer.xbias.xmirror.msky130_fd_pr__pfet_01v8[id] )
-set probes = ( $probes v(xdut.xmixer.s_p) v(xdut.xmixer.s_n) )
+set probes = ( $probes @m.xdut.xbuffer_i.xsink_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbuffer_i.xsink_n.msky130_fd_pr__nfet_01v8[id] )
+set probes = ( $probes @m.xdut.xmixer_bias.xmirror.msky130_fd_pr__pfet_01v8[id] )
+set probes = ( $probes v(xdut.xmixer_i.s_p) v(xdut.xmixer_i.s_n) )
 
 * settled state, enable high
 * The settled values come from this operating point, not from the end of the transient, so a part that

@@ -3,7 +3,7 @@ lna noise figure at 2.44 GHz, mixer input as load
 
 .param code=8
 
-xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 enable vdd 0 frontend
+xdut rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n code0 code1 code2 code3 enable vdd 0 frontend
 vsupply vdd 0 {vdd}
 
 * noiseless 100 ohm differential source, so that inoise is the lna's own
@@ -12,8 +12,7 @@ rrf_p rf_src_p rf_p 50 noisy=0
 rrf_n rf_src_n rf_n 50 noisy=0
 rreturn rf_src_n 0 1meg noisy=0
 
-rlo_p lo_p 0 50
-rlo_n lo_n 0 50
+.include lo_off.inc
 
 .include register_pins.inc
 

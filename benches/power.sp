@@ -5,7 +5,7 @@ supply power while receiving
 .param rf_emf=4.472m
 .param lo_emf=0.3
 
-xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 enable vdd 0 frontend
+xdut rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n code0 code1 code2 code3 enable vdd 0 frontend
 vsupply vdd 0 {vdd}
 
 vrf_p rf_src_p 0 dc 0 sin(0 {rf_emf} 2.40g 0 0 0)
@@ -13,10 +13,7 @@ vrf_n rf_src_n 0 dc 0 sin(0 {rf_emf} 2.40g 0 0 180)
 rrf_p rf_src_p rf_p 50
 rrf_n rf_src_n rf_n 50
 
-vlo_p lo_src_p 0 dc 0 sin(0 {lo_emf} 2.41g 0 0 0)
-vlo_n lo_src_n 0 dc 0 sin(0 {lo_emf} 2.41g 0 0 180)
-rlo_p lo_src_p lo_p 50
-rlo_n lo_src_n lo_n 50
+.include lo_quadrature.inc
 
 * the code and enable drivers' current is the register's, not the macro's
 .include register_pins.inc

@@ -3,10 +3,10 @@ power-down supply current, and the voltages across the quad's switches with the 
 
 .param code=8
 .param rf_emf=4.472m
-.param lo_emf=0.3
 .param signals=1
+.param lo_emf={0.3*signals}
 
-xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 enable vdd 0 frontend
+xdut rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n code0 code1 code2 code3 enable vdd 0 frontend
 vsupply vdd 0 {vdd}
 
 vrf_p rf_src_p 0 dc 0 sin(0 {rf_emf*signals} 2.40g 0 0 0)
@@ -14,10 +14,7 @@ vrf_n rf_src_n 0 dc 0 sin(0 {rf_emf*signals} 2.40g 0 0 180)
 rrf_p rf_src_p rf_p 50
 rrf_n rf_src_n rf_n 50
 
-vlo_p lo_src_p 0 dc 0 sin(0 {lo_emf*signals} 2.41g 0 0 0)
-vlo_n lo_src_n 0 dc 0 sin(0 {lo_emf*signals} 2.41g 0 0 180)
-rlo_p lo_src_p lo_p 50
-rlo_n lo_src_n lo_n 50
+.include lo_quadrature.inc
 
 .include register_pins.inc
 
@@ -27,7 +24,7 @@ rlo_n lo_src_n lo_n 50
 alter venable dc = 0
 
 * lo and rf tone running, 48 lo periods after the first 10 ns
-save vsupply#branch xdut.xmixer.lo_gate_p xdut.xmixer.lo_gate_n xdut.mixer_p xdut.mixer_n xdut.xmixer.xcore.tail_p xdut.xmixer.xcore.tail_n
+save vsupply#branch xdut.xmixer_i.lo_gate_p xdut.xmixer_i.lo_gate_n xdut.mixer_i_p xdut.mixer_i_n xdut.xmixer_i.xcore.tail_p xdut.xmixer_i.xcore.tail_n
 tran 4p 30n 0 4p
 meas tran supply_current avg vsupply#branch from=10n to=29.917n
 let off_current_ua = -supply_current * 1e6
@@ -35,12 +32,12 @@ print off_current_ua
 
 * Largest voltage between drain, gate and source of each switch. The body sits at vss under a channel
 * held near vdd, so the gate oxide sees the gate against the channel, not against the body.
-let gate_p = v(xdut.xmixer.lo_gate_p)
-let gate_n = v(xdut.xmixer.lo_gate_n)
-let out_p = v(xdut.mixer_p)
-let out_n = v(xdut.mixer_n)
-let tail_p = v(xdut.xmixer.xcore.tail_p)
-let tail_n = v(xdut.xmixer.xcore.tail_n)
+let gate_p = v(xdut.xmixer_i.lo_gate_p)
+let gate_n = v(xdut.xmixer_i.lo_gate_n)
+let out_p = v(xdut.mixer_i_p)
+let out_n = v(xdut.mixer_i_n)
+let tail_p = v(xdut.xmixer_i.xcore.tail_p)
+let tail_n = v(xdut.xmixer_i.xcore.tail_n)
 let switch_stress_v = 0
 * drain to gate
 let switch_stress_v = max(switch_stress_v, vecmax(abs(out_p - gate_p)))

@@ -4,16 +4,13 @@ saturation margins of the lna and mixer devices with the lo running, at one code
 .param code=8
 .param lo_emf=0.3
 
-xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 enable vdd 0 frontend
+xdut rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n code0 code1 code2 code3 enable vdd 0 frontend
 vsupply vdd 0 {vdd}
 
 rrf_p rf_p 0 50
 rrf_n rf_n 0 50
 
-vlo_p lo_src_p 0 dc 0 sin(0 {lo_emf} 2.41g 0 0 0)
-vlo_n lo_src_n 0 dc 0 sin(0 {lo_emf} 2.41g 0 0 180)
-rlo_p lo_src_p lo_p 50
-rlo_n lo_src_n lo_n 50
+.include lo_quadrature.inc
 
 .include register_pins.inc
 

@@ -16,16 +16,16 @@ ecopy_lna_gate lna_gate 0 xdut.lna_gate 0 1
 ecopy_lna_replica lna_replica 0 xdut.xlna.xcore.replica_mid 0 1
 
 * copies of the mixer nets
-ecopy_mix_g_p mix_g_p 0 xdut.xmixer.g_p 0 1
-ecopy_mix_g_n mix_g_n 0 xdut.xmixer.g_n 0 1
-ecopy_mix_s_p mix_s_p 0 xdut.xmixer.s_p 0 1
-ecopy_mix_s_n mix_s_n 0 xdut.xmixer.s_n 0 1
-ecopy_mix_tail_p mix_tail_p 0 xdut.xmixer.xcore.tail_p 0 1
-ecopy_mix_tail_n mix_tail_n 0 xdut.xmixer.xcore.tail_n 0 1
-ecopy_mix_lo_p mix_lo_p 0 xdut.xmixer.lo_gate_p 0 1
-ecopy_mix_lo_n mix_lo_n 0 xdut.xmixer.lo_gate_n 0 1
-ecopy_mix_out_p mix_out_p 0 xdut.mixer_p 0 1
-ecopy_mix_out_n mix_out_n 0 xdut.mixer_n 0 1
+ecopy_mix_g_p mix_g_p 0 xdut.xmixer_i.g_p 0 1
+ecopy_mix_g_n mix_g_n 0 xdut.xmixer_i.g_n 0 1
+ecopy_mix_s_p mix_s_p 0 xdut.xmixer_i.s_p 0 1
+ecopy_mix_s_n mix_s_n 0 xdut.xmixer_i.s_n 0 1
+ecopy_mix_tail_p mix_tail_p 0 xdut.xmixer_i.xcore.tail_p 0 1
+ecopy_mix_tail_n mix_tail_n 0 xdut.xmixer_i.xcore.tail_n 0 1
+ecopy_mix_lo_p mix_lo_p 0 xdut.xmixer_i.lo_gate_p 0 1
+ecopy_mix_lo_n mix_lo_n 0 xdut.xmixer_i.lo_gate_n 0 1
+ecopy_mix_out_p mix_out_p 0 xdut.mixer_i_p 0 1
+ecopy_mix_out_n mix_out_n 0 xdut.mixer_i_n 0 1
 
 * lna_core devices
 xsense_in_p lna_mid_p lna_g_p lna_s_p 0 sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=48 ad=55.7 as=55.7 pd=384.6 ps=384.6

@@ -3,7 +3,7 @@ lna stability, differential and common-mode two-ports, 0.1 to 100 GHz
 
 .param code=8
 
-xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 enable vdd 0 frontend
+xdut rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n code0 code1 code2 code3 enable vdd 0 frontend
 vsupply vdd 0 {vdd}
 
 * four 50 ohm ports: rf_p, rf_n, lna_p, lna_n
@@ -16,8 +16,7 @@ vport4 port_n 0 dc 0 ac 1 portnum 4 z0 50
 cblock_p port_p xdut.lna_p 1u
 cblock_n port_n xdut.lna_n 1u
 
-rlo_p lo_p 0 50
-rlo_n lo_n 0 50
+.include lo_off.inc
 
 .include register_pins.inc
 

@@ -5,10 +5,9 @@ start-up from supply ramps and from enable, then saturation margins with the lo 
 .param lo_on=0
 .param held=1
 .param asleep=0
-.param lo_emf=0.3
-.param lo_delay=0
+.param lo_emf={0.3*lo_on}
 
-xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 enable vdd 0 frontend
+xdut rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n code0 code1 code2 code3 enable vdd 0 frontend
 
 * supply, enable and the mid code's high bit ramp together
 * With asleep = 1 the supply is already up and enable alone rises, over tramp. The enable's last point
@@ -26,10 +25,7 @@ rcode2 code2 0 1k
 rrf_p rf_p 0 50
 rrf_n rf_n 0 50
 
-vlo_p lo_src_p 0 dc 0 sin(0 {lo_emf*lo_on} 2.41g {lo_delay} 0 0)
-vlo_n lo_src_n 0 dc 0 sin(0 {lo_emf*lo_on} 2.41g {lo_delay} 0 180)
-rlo_p lo_src_p lo_p 50
-rlo_n lo_src_n lo_n 50
+.include lo_quadrature.inc
 
 .include if_loads.inc
 

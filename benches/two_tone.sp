@@ -5,7 +5,7 @@ receive chain, two-tone intermodulation at two levels
 .param lo_emf=0.3
 .param tone_emf=4.472m
 
-xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 enable vdd 0 frontend
+xdut rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n code0 code1 code2 code3 enable vdd 0 frontend
 vsupply vdd 0 {vdd}
 
 * two equal tones at 2.395 and 2.400 GHz, 50 ohms a pin
@@ -17,11 +17,7 @@ vrf_n2 rf_mid_n 0 dc 0 sin(0 {tone_emf} 2.400g 0 0 180)
 rrf_p rf_src_p rf_p 50
 rrf_n rf_src_n rf_n 50
 
-* lo at 2.41 GHz, 300 mV a pin through 50 ohms
-vlo_p lo_src_p 0 dc 0 sin(0 {lo_emf} 2.41g 0 0 0)
-vlo_n lo_src_n 0 dc 0 sin(0 {lo_emf} 2.41g 0 0 180)
-rlo_p lo_src_p lo_p 50
-rlo_n lo_src_n lo_n 50
+.include lo_quadrature.inc
 
 .include register_pins.inc
 
@@ -34,21 +30,21 @@ set wr_singlescale
 set wr_vecnames
 
 * low level, -40 dBm a tone
-save rf_src_p rf_src_n rf_p rf_n if_p if_n
+save rf_src_p rf_src_n rf_p rf_n if_i_p if_i_n
 tran 8p 250n 0 8p
 let source = v(rf_src_p) - v(rf_src_n)
 let rf = v(rf_p) - v(rf_n)
-let if = v(if_p) - v(if_n)
+let if = v(if_i_p) - v(if_i_n)
 wrdata two_tone_low.txt source rf if
 
 * high level, -35 dBm a tone
 alterparam tone_emf = 7.952m
 reset
-save rf_src_p rf_src_n rf_p rf_n if_p if_n
+save rf_src_p rf_src_n rf_p rf_n if_i_p if_i_n
 tran 8p 250n 0 8p
 let source = v(rf_src_p) - v(rf_src_n)
 let rf = v(rf_p) - v(rf_n)
-let if = v(if_p) - v(if_n)
+let if = v(if_i_p) - v(if_i_n)
 wrdata two_tone_high.txt source rf if
 .endc
 .end

@@ -14,11 +14,12 @@ xfollow_n drain_n in_n out_n out_n sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 
 xdrain_p drain_p en_n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ about 25 mV at 230 uA
 xdrain_n drain_n en_n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ same as xdrain_p
 
-* sinks, 7 units of the diode each
-xsink_p out_p ibias vss vss sky130_fd_pr__nfet_01v8 w=70 l=2 nf=7 ad=20.3 as=20.3 pd=141 ps=141 $ 140 uA, the 10 kohm load draws the rest, l=2 so that the current holds as the output follows vdd
-xsink_n out_n ibias vss vss sky130_fd_pr__nfet_01v8 w=70 l=2 nf=7 ad=20.3 as=20.3 pd=141 ps=141 $ same as xsink_p
+* sinks, 8 units of the diode each
+xsink_p out_p ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=161 ps=161 $ 80 uA, the 10 kohm load draws the rest, l=2 so that the current holds as the output follows vdd
+xsink_n out_n ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=161 ps=161 $ same as xsink_p
 
 * bias diode
-xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit, takes 20 uA
+* The i and q buffers' diodes sit on one bias line, so each takes half of the reference's 20 uA.
+xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit, takes 10 uA
 xpull_bias ibias en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down, sinks off
 .ends if_buffer

@@ -1,7 +1,6 @@
 * mixer: coupling, bias, degeneration, loads and the core
-.include mixer_bias.spice
 
-.subckt mixer in_p in_n lo_p lo_n out_p out_n ibias en en_n vdd vss
+.subckt mixer in_p in_n lo_p lo_n out_p out_n gate_bias lo_bias vdd vss
 
 * rf coupling and gate bias
 xcc_p g_p in_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, 0.35 dB against the gate, so mim against mos corners move it little, metal3 plate on the tank
@@ -35,11 +34,6 @@ xbypass_n out_n vdd sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xsink_p s_p vss vss sky130_fd_pr__res_high_po w=2.85 l=20.4 $ about 2.47 kohm, 150 uA
 xsink_n s_n vss vss sky130_fd_pr__res_high_po w=2.85 l=20.4
 
-* replica bias and its decoupling
-xbias ibias gate_bias lo_bias en en_n vdd vss mixer_bias
-xdecouple_gate gate_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
-xdecouple_lo lo_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
-
 xcore g_p g_n s_p s_n lo_gate_p lo_gate_n out_p out_n vss mixer_core
 
 * mim bottom plates
@@ -63,7 +57,6 @@ cw_route_lo_gate_p lo_gate_p vss 5f
 cw_route_lo_gate_n lo_gate_n vss 5f
 cw_route_out_p out_p vss 10f
 cw_route_out_n out_n vss 10f
-cw_route_bias ibias vss 5f
 cw_route_gate_bias gate_bias vss 5f
 cw_route_lo_bias lo_bias vss 5f
 

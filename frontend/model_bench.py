@@ -37,13 +37,13 @@ TANK_DRIVE_A = 35e-6
 
 GATE_SOURCE = {
     "lna": "v(xdut.xlna.g_p) - v(xdut.xlna.s_p) - v(xdut.xlna.g_n) + v(xdut.xlna.s_n)",
-    "mixer": "v(xdut.xmixer.g_p) - v(xdut.xmixer.s_p) - v(xdut.xmixer.g_n) + v(xdut.xmixer.s_n)",
+    "mixer": "v(xdut.xmixer_i.g_p) - v(xdut.xmixer_i.s_p) - v(xdut.xmixer_i.g_n) + v(xdut.xmixer_i.s_n)",
 }
 
 NODES = {
     "tank": "v(xdut.lna_p) - v(xdut.lna_n)",
-    "mixer_out": "v(xdut.mixer_p) - v(xdut.mixer_n)",
-    "if": "v(if_p) - v(if_n)",
+    "mixer_out": "v(xdut.mixer_i_p) - v(xdut.mixer_i_n)",
+    "if": "v(if_i_p) - v(if_i_n)",
 }
 
 
@@ -101,7 +101,7 @@ class ModelBench:
             "let mixer_gate_source_gain = mag(mixer_gs / pin)",
             # series feedback 1 + T, with T the source voltage over the gate-source voltage
             "let lna_feedback = mag(1 + (v(xdut.xlna.s_p) - v(xdut.xlna.s_n)) / lna_gs)",
-            "let mixer_feedback = mag(1 + (v(xdut.xmixer.s_p) - v(xdut.xmixer.s_n)) / mixer_gs)")
+            "let mixer_feedback = mag(1 + (v(xdut.xmixer_i.s_p) - v(xdut.xmixer_i.s_n)) / mixer_gs)")
         self.run("destroy all")
         nf_db = self.chain.noise_figure(code, self.vdd, self.temp, RF_HZ)
         return {
@@ -160,7 +160,7 @@ class ModelBench:
         """Transistor conversion gain at mid code, and the lo swing across the switch gates."""
         self.point(MID_CODE)
         found = self.transient(rf="v(rf_p) - v(rf_n)", intermediate=NODES["if"],
-                               lo="v(xdut.xmixer.lo_gate_p) - v(xdut.xmixer.lo_gate_n)")
+                               lo="v(xdut.xmixer_i.lo_gate_p) - v(xdut.xmixer_i.lo_gate_n)")
         gain = self.amplitude(found, "intermediate", IF_HZ) / self.amplitude(found, "rf", RF_HZ)
         return 20 * math.log10(gain), self.amplitude(found, "lo", LO_HZ)
 
@@ -176,7 +176,7 @@ class ModelBench:
     def lo_ohms(self):
         """Resistance between the switch gates, which turns a steering current into an lo level."""
         self.point(MID_CODE, steer=STEER_PROBE_A)
-        held = self.values(["lo_held"], "op", "let lo_held = v(xdut.xmixer.lo_gate_p) - v(xdut.xmixer.lo_gate_n)")
+        held = self.values(["lo_held"], "op", "let lo_held = v(xdut.xmixer_i.lo_gate_p) - v(xdut.xmixer_i.lo_gate_n)")
         self.run("destroy all")
         return held["lo_held"] / STEER_PROBE_A
 
@@ -186,7 +186,7 @@ class ModelBench:
         for phase in range(FROZEN_PHASES):
             level = lo_swing * math.sin(math.pi * phase / FROZEN_PHASES)
             self.point(MID_CODE, steer=f"{level / ohms:.6e}")
-            found = self.values(["onoise_spectrum"], f"noise v(if_p, if_n) vrf_p lin 1 {IF_HZ} {IF_HZ} 1")
+            found = self.values(["onoise_spectrum"], f"noise v(if_i_p, if_i_n) vrf_p lin 1 {IF_HZ} {IF_HZ} 1")
             self.run("destroy all")
             noise.append(found["onoise_spectrum"] ** 2)
         self.point(MID_CODE, steer=0)

@@ -13,7 +13,7 @@ CHAIN_DECK = ROOT / "benches" / "chain.sp"
 
 READ_AT = (1.8, 27)
 EVALUATE_AT = [(1.62, -40), (1.62, 85), (1.98, -40), (1.98, 85)]
-SAVED = "rf_p rf_n if_p if_n"
+SAVED = "rf_p rf_n if_i_p if_i_n"
 
 # 10 ps moves the gain by under 0.01 dB against 8 ps and saves a fifth of the run
 TRANSIENT = "tran 10p 150n 0 10p"
@@ -70,7 +70,7 @@ class Chain:
     def gain(self, code, vdd, temp):
         """Conversion gain from the pins, and the IF amplitude, at one code, supply and temperature."""
         self.set_point(code, vdd, temp)
-        waveform = self.transient({"rf": "v(rf_p) - v(rf_n)", "if": "v(if_p) - v(if_n)"})
+        waveform = self.transient({"rf": "v(rf_p) - v(rf_n)", "if": "v(if_i_p) - v(if_i_n)"})
         gain, _, if_amplitude = conversion_gain(waveform)
         waveform.unlink()
         return gain, if_amplitude

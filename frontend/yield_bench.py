@@ -138,7 +138,7 @@ class Part(Chain):
         if margins:
             vectors = [(name, f"@m.xsense_{name}.msky130_fd_pr__{model}") for name, model in self.devices]
             commands += [f"save {device}[vds] {device}[vdsat]" for _, device in vectors]
-        commands += [TRANSIENT, "let rf = v(rf_p) - v(rf_n)", "let if = v(if_p) - v(if_n)", f"wrdata {waveform} rf if"]
+        commands += [TRANSIENT, "let rf = v(rf_p) - v(rf_n)", "let if = v(if_i_p) - v(if_i_n)", f"wrdata {waveform} rf if"]
         if margins:
             commands += [f"let margin_{name} = {device}[vds] - {device}[vdsat]" for name, device in vectors]
             commands.append(f"wrdata {margin_file} " + " ".join(f"margin_{name}" for name, _ in vectors))
