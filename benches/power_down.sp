@@ -24,36 +24,45 @@ rrf_n rf_src_n rf_n 50
 alter venable dc = 0
 
 * lo and rf tone running, 48 lo periods after the first 10 ns
-save vsupply#branch xdut.xmixer_i.lo_gate_p xdut.xmixer_i.lo_gate_n xdut.mixer_i_p xdut.mixer_i_n xdut.xmixer_i.xcore.tail_p xdut.xmixer_i.xcore.tail_n
+save vsupply#branch
+foreach path i q
+  save xdut.xmixer_{$path}.lo_gate_p xdut.xmixer_{$path}.lo_gate_n xdut.mixer_{$path}_p xdut.mixer_{$path}_n xdut.xmixer_{$path}.xcore.tail_p xdut.xmixer_{$path}.xcore.tail_n
+end
 tran 4p 30n 0 4p
 meas tran supply_current avg vsupply#branch from=10n to=29.917n
 let off_current_ua = -supply_current * 1e6
 print off_current_ua
 
-* Largest voltage between drain, gate and source of each switch. The body sits at vss under a channel
-* held near vdd, so the gate oxide sees the gate against the channel, not against the body.
-let gate_p = v(xdut.xmixer_i.lo_gate_p)
-let gate_n = v(xdut.xmixer_i.lo_gate_n)
-let out_p = v(xdut.mixer_i_p)
-let out_n = v(xdut.mixer_i_n)
-let tail_p = v(xdut.xmixer_i.xcore.tail_p)
-let tail_n = v(xdut.xmixer_i.xcore.tail_n)
+* Largest voltage between drain, gate and source of each switch of both quads. The body sits at vss
+* under a channel held near vdd, so the gate oxide sees the gate against the channel, not against the body.
 let switch_stress_v = 0
-* drain to gate
-let switch_stress_v = max(switch_stress_v, vecmax(abs(out_p - gate_p)))
-let switch_stress_v = max(switch_stress_v, vecmax(abs(out_n - gate_n)))
-let switch_stress_v = max(switch_stress_v, vecmax(abs(out_n - gate_p)))
-let switch_stress_v = max(switch_stress_v, vecmax(abs(out_p - gate_n)))
-* gate to source
-let switch_stress_v = max(switch_stress_v, vecmax(abs(gate_p - tail_p)))
-let switch_stress_v = max(switch_stress_v, vecmax(abs(gate_n - tail_p)))
-let switch_stress_v = max(switch_stress_v, vecmax(abs(gate_p - tail_n)))
-let switch_stress_v = max(switch_stress_v, vecmax(abs(gate_n - tail_n)))
-* drain to source
-let switch_stress_v = max(switch_stress_v, vecmax(abs(out_p - tail_p)))
-let switch_stress_v = max(switch_stress_v, vecmax(abs(out_n - tail_p)))
-let switch_stress_v = max(switch_stress_v, vecmax(abs(out_n - tail_n)))
-let switch_stress_v = max(switch_stress_v, vecmax(abs(out_p - tail_n)))
+foreach path i q
+  let gate_p = v(xdut.xmixer_{$path}.lo_gate_p)
+  let gate_n = v(xdut.xmixer_{$path}.lo_gate_n)
+  let out_p = v(xdut.mixer_{$path}_p)
+  let out_n = v(xdut.mixer_{$path}_n)
+  let tail_p = v(xdut.xmixer_{$path}.xcore.tail_p)
+  let tail_n = v(xdut.xmixer_{$path}.xcore.tail_n)
+  let stress = 0
+  * drain to gate
+  let stress = max(stress, vecmax(abs(out_p - gate_p)))
+  let stress = max(stress, vecmax(abs(out_n - gate_n)))
+  let stress = max(stress, vecmax(abs(out_n - gate_p)))
+  let stress = max(stress, vecmax(abs(out_p - gate_n)))
+  * gate to source
+  let stress = max(stress, vecmax(abs(gate_p - tail_p)))
+  let stress = max(stress, vecmax(abs(gate_n - tail_p)))
+  let stress = max(stress, vecmax(abs(gate_p - tail_n)))
+  let stress = max(stress, vecmax(abs(gate_n - tail_n)))
+  * drain to source
+  let stress = max(stress, vecmax(abs(out_p - tail_p)))
+  let stress = max(stress, vecmax(abs(out_n - tail_p)))
+  let stress = max(stress, vecmax(abs(out_n - tail_n)))
+  let stress = max(stress, vecmax(abs(out_p - tail_n)))
+  let switch_stress_{$path}_v = stress
+  print switch_stress_{$path}_v
+  let switch_stress_v = max(switch_stress_v, stress)
+end
 print switch_stress_v
 destroy all
 

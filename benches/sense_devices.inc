@@ -27,6 +27,18 @@ ecopy_mix_lo_n mix_lo_n 0 xdut.xmixer_i.lo_gate_n 0 1
 ecopy_mix_out_p mix_out_p 0 xdut.mixer_i_p 0 1
 ecopy_mix_out_n mix_out_n 0 xdut.mixer_i_n 0 1
 
+* copies of the q mixer nets
+ecopy_mix_q_g_p mix_q_g_p 0 xdut.xmixer_q.g_p 0 1
+ecopy_mix_q_g_n mix_q_g_n 0 xdut.xmixer_q.g_n 0 1
+ecopy_mix_q_s_p mix_q_s_p 0 xdut.xmixer_q.s_p 0 1
+ecopy_mix_q_s_n mix_q_s_n 0 xdut.xmixer_q.s_n 0 1
+ecopy_mix_q_tail_p mix_q_tail_p 0 xdut.xmixer_q.xcore.tail_p 0 1
+ecopy_mix_q_tail_n mix_q_tail_n 0 xdut.xmixer_q.xcore.tail_n 0 1
+ecopy_mix_q_lo_p mix_q_lo_p 0 xdut.xmixer_q.lo_gate_p 0 1
+ecopy_mix_q_lo_n mix_q_lo_n 0 xdut.xmixer_q.lo_gate_n 0 1
+ecopy_mix_q_out_p mix_q_out_p 0 xdut.mixer_q_p 0 1
+ecopy_mix_q_out_n mix_q_out_n 0 xdut.mixer_q_n 0 1
+
 * lna_core devices
 xsense_in_p lna_mid_p lna_g_p lna_s_p 0 sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=48 ad=55.7 as=55.7 pd=384.6 ps=384.6
 xsense_in_n lna_mid_n lna_g_n lna_s_n 0 sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=48 ad=55.7 as=55.7 pd=384.6 ps=384.6
@@ -42,3 +54,11 @@ xsense_sw_pp mix_out_p mix_lo_p mix_tail_p 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=
 xsense_sw_pn mix_out_n mix_lo_n mix_tail_p 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
 xsense_sw_np mix_out_n mix_lo_p mix_tail_n 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
 xsense_sw_nn mix_out_p mix_lo_n mix_tail_n 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
+
+* q mixer_core devices
+xsense_q_gm_p mix_q_tail_p mix_q_g_p mix_q_s_p 0 sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=10 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xsense_q_gm_n mix_q_tail_n mix_q_g_n mix_q_s_n 0 sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=10 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xsense_q_sw_pp mix_q_out_p mix_q_lo_p mix_q_tail_p 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xsense_q_sw_pn mix_q_out_n mix_q_lo_n mix_q_tail_p 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xsense_q_sw_np mix_q_out_n mix_q_lo_p mix_q_tail_n 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xsense_q_sw_nn mix_q_out_p mix_q_lo_n mix_q_tail_n 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6

@@ -75,21 +75,21 @@ destroy all
 alterparam held = 1
 alterparam lo_on = 1
 reset
-foreach device in_p in_n cas_p cas_n replica_in replica_cascode gm_p gm_n
+foreach device in_p in_n cas_p cas_n replica_in replica_cascode gm_p gm_n q_gm_p q_gm_n
   save @m.xsense_{$device}.msky130_fd_pr__nfet_01v8[vds] @m.xsense_{$device}.msky130_fd_pr__nfet_01v8[vdsat]
 end
-foreach device sw_pp sw_pn sw_np sw_nn
+foreach device sw_pp sw_pn sw_np sw_nn q_sw_pp q_sw_pn q_sw_np q_sw_nn
   save @m.xsense_{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsense_{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 end
 tran 4p 30n 0 4p
 let late = time >= 20n
 let sat_margin_mv = 1e6
-foreach device in_p in_n cas_p cas_n replica_in replica_cascode gm_p gm_n
+foreach device in_p in_n cas_p cas_n replica_in replica_cascode gm_p gm_n q_gm_p q_gm_n
   let margin_{$device} = 1e3 * vecmin((@m.xsense_{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xsense_{$device}.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
   print margin_{$device}
   let sat_margin_mv = min(sat_margin_mv, margin_{$device})
 end
-foreach device sw_pp sw_pn sw_np sw_nn
+foreach device sw_pp sw_pn sw_np sw_nn q_sw_pp q_sw_pn q_sw_np q_sw_nn
   let margin_{$device} = 1e3 * vecmin((@m.xsense_{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xsense_{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * late + 10 * (1 - late))
   print margin_{$device}
   let sat_margin_mv = min(sat_margin_mv, margin_{$device})
@@ -106,10 +106,10 @@ alterparam tramp = 1n
 alterparam lo_delay = 5u
 reset
 save $reference
-foreach device in_p in_n cas_p cas_n replica_in replica_cascode gm_p gm_n
+foreach device in_p in_n cas_p cas_n replica_in replica_cascode gm_p gm_n q_gm_p q_gm_n
   save @m.xsense_{$device}.msky130_fd_pr__nfet_01v8[vds] @m.xsense_{$device}.msky130_fd_pr__nfet_01v8[vdsat]
 end
-foreach device sw_pp sw_pn sw_np sw_nn
+foreach device sw_pp sw_pn sw_np sw_nn q_sw_pp q_sw_pn q_sw_np q_sw_nn
   save @m.xsense_{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsense_{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 end
 tran 20n 5.03u
@@ -124,12 +124,12 @@ print enable_iref_ratio enable_startup_current_na
 * least vds - vdsat over the last 10 ns
 let late = time ge 5.02u
 let enable_sat_margin_mv = 1e6
-foreach device in_p in_n cas_p cas_n replica_in replica_cascode gm_p gm_n
+foreach device in_p in_n cas_p cas_n replica_in replica_cascode gm_p gm_n q_gm_p q_gm_n
   let enable_margin_{$device} = 1e3 * vecmin((@m.xsense_{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xsense_{$device}.msky130_fd_pr__nfet_01v8[vdsat]) * late + 10 * (1 - late))
   print enable_margin_{$device}
   let enable_sat_margin_mv = min(enable_sat_margin_mv, enable_margin_{$device})
 end
-foreach device sw_pp sw_pn sw_np sw_nn
+foreach device sw_pp sw_pn sw_np sw_nn q_sw_pp q_sw_pn q_sw_np q_sw_nn
   let enable_margin_{$device} = 1e3 * vecmin((@m.xsense_{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xsense_{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * late + 10 * (1 - late))
   print enable_margin_{$device}
   let enable_sat_margin_mv = min(enable_sat_margin_mv, enable_margin_{$device})

@@ -39,10 +39,11 @@ def read_wrdata(path):
     return columns
 
 
-def tone_amplitude(time, value, frequency, start, stop):
-    """Peak amplitude of one tone over [start, stop], by a trapezoidal Fourier integral on the simulator's own steps.
+def tone_phasor(time, value, frequency, start, stop):
+    """Complex peak amplitude of one tone over [start, stop], by a trapezoidal Fourier integral on the simulator's own steps.
 
-    The window must hold whole periods of every tone that matters, so that the others fall on nulls.
+    A cos(2 pi f t + phi) gives A exp(j phi). The window must hold whole periods of every tone that matters,
+    so that the others fall on nulls.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -66,7 +67,12 @@ def tone_amplitude(time, value, frequency, start, stop):
 
     phasor = samples * np.exp(-2j * math.pi * frequency * grid)
     integral = np.sum((phasor[1:] + phasor[:-1]) * steps / 2)
-    return 2 * abs(integral) / (stop - start)
+    return complex(2 * integral / (stop - start))
+
+
+def tone_amplitude(time, value, frequency, start, stop):
+    """Peak amplitude of one tone over [start, stop]; see tone_phasor."""
+    return abs(tone_phasor(time, value, frequency, start, stop))
 
 
 def db20(ratio):

@@ -4,16 +4,16 @@ import sys
 from pathlib import Path
 
 from . import trim
-from .conversion import conversion_gain
-from .measure import MeasureError, noise_figure_db
+from .measure import MeasureError, noise_figure_db, read_wrdata
 from .ngspice_shared import NgSpice, SimulationError
+from .quadrature import quadrature_conversion
 
 ROOT = Path(__file__).resolve().parent.parent
 CHAIN_DECK = ROOT / "benches" / "chain.sp"
 
 READ_AT = (1.8, 27)
 EVALUATE_AT = [(1.62, -40), (1.62, 85), (1.98, -40), (1.98, 85)]
-SAVED = "rf_p rf_n if_i_p if_i_n"
+SAVED = "rf_p rf_n if_i_p if_i_n if_q_p if_q_n"
 
 # 10 ps moves the gain by under 0.01 dB against 8 ps and saves a fifth of the run
 TRANSIENT = "tran 10p 150n 0 10p"
@@ -67,13 +67,13 @@ class Chain:
             self.spice.command(command)
         return waveform
 
-    def gain(self, code, vdd, temp):
-        """Conversion gain from the pins, and the IF amplitude, at one code, supply and temperature."""
+    def conversion(self, code, vdd, temp):
+        """Both paths' gains from the pins, their IF amplitudes and the image rejection, at one code, supply and temperature."""
         self.set_point(code, vdd, temp)
-        waveform = self.transient({"rf": "v(rf_p) - v(rf_n)", "if": "v(if_i_p) - v(if_i_n)"})
-        gain, _, if_amplitude = conversion_gain(waveform)
+        waveform = self.transient({"rf": "v(rf_p) - v(rf_n)", "if_i": "v(if_i_p) - v(if_i_n)", "if_q": "v(if_q_p) - v(if_q_n)"})
+        figures = quadrature_conversion(read_wrdata(waveform))
         waveform.unlink()
-        return gain, if_amplitude
+        return figures
 
     def noise_figure(self, code, vdd, temp, frequency=2.44e9):
         """LNA noise figure from .noise, against the 50 ohm source resistors of the chain bench."""
@@ -100,23 +100,30 @@ def supply_term(gains):
     return max((gains[high, temp] - gains[low, temp] for temp in temps), key=abs)
 
 
+def evaluation(trimmed, untrimmed):
+    """Printed figures of one evaluation point: both gains of the I path, and the Q path and image rejection as trimmed."""
+    lines = [f"gain_db = {trimmed['gain_db']:.4f}", f"untrimmed_gain_db = {untrimmed['gain_db']:.4f}"]
+    lines += [f"{name} = {trimmed[name]:.4f}" for name in ("q_gain_db", "irr_db", "gain_ratio_db", "phase_error_deg")]
+    return "\n".join(lines)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     with open(folder / "trim_ngspice.log", "w") as log:
         try:
             chain = Chain(folder, log)
-            _, reading = chain.gain(trim.MID_CODE, *READ_AT)
-            print(f"read_if_mv = {reading * 1e3:.5f}")
-            code = trim.pick_code(reading)
+            read = chain.conversion(trim.MID_CODE, *READ_AT)
+            print(f"read_if_mv = {read['if_amplitude'] * 1e3:.5f}")
+            print(f"read_q_if_mv = {read['q_if_amplitude'] * 1e3:.5f}")
+            code = trim.pick_code(read["if_amplitude"], read["q_if_amplitude"])
             print(f"code = {code}")
             untrimmed_at = {}
             for vdd, temp in EVALUATE_AT:
-                untrimmed, _ = chain.gain(trim.MID_CODE, vdd, temp)
-                trimmed = untrimmed if code == trim.MID_CODE else chain.gain(code, vdd, temp)[0]
-                untrimmed_at[vdd, temp] = untrimmed
+                untrimmed = chain.conversion(trim.MID_CODE, vdd, temp)
+                trimmed = untrimmed if code == trim.MID_CODE else chain.conversion(code, vdd, temp)
+                untrimmed_at[vdd, temp] = untrimmed["gain_db"]
                 print(f"* at {vdd} V, {temp} C")
-                print(f"gain_db = {trimmed:.4f}")
-                print(f"untrimmed_gain_db = {untrimmed:.4f}")
+                print(evaluation(trimmed, untrimmed))
                 print(f"nf_db = {chain.noise_figure(code, vdd, temp):.4f}")
             print(f"supply_term_db = {supply_term(untrimmed_at):.4f}")
         except (SimulationError, MeasureError, trim.TrimError, KeyError) as error:

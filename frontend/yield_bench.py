@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 
 from . import trim
-from .conversion import WINDOW_S, conversion_gain
+from .conversion import WINDOW_S
 from .measure import MeasureError, read_wrdata
 from .ngspice_shared import SimulationError
+from .quadrature import quadrature_conversion
 from .trim_bench import READ_AT, SAVED, TRANSIENT, Chain, chain_circuit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,6 +31,8 @@ def _limits():
     limits = {}
     for place in TEMPERATURES:
         limits[f"gain_{place}_db"] = (14.0, None)
+        limits[f"q_gain_{place}_db"] = (14.0, None)
+        limits[f"irr_{place}_db"] = (35.0, None)
         limits[f"sat_margin_{place}_mv"] = (50.0, None)
         for ramp in RAMPS:
             limits[f"iref_ratio_{place}_{ramp}"] = (0.95, None)
@@ -129,7 +132,7 @@ class Part(Chain):
             self.spice.command(command)
 
     def chain(self, code, vdd, temp, margins=True):
-        """Gain, IF amplitude and, with margins, the least Vds - Vdsat in mV over the Fourier window."""
+        """Both paths' figures (see quadrature_conversion) and, with margins, the least Vds - Vdsat in mV over the Fourier window."""
         self.runs += 1
         waveform = self.folder / f"yield_{self.runs}.txt"
         margin_file = self.folder / f"yield_{self.runs}_margins.txt"
@@ -138,18 +141,20 @@ class Part(Chain):
         if margins:
             vectors = [(name, f"@m.xsense_{name}.msky130_fd_pr__{model}") for name, model in self.devices]
             commands += [f"save {device}[vds] {device}[vdsat]" for _, device in vectors]
-        commands += [TRANSIENT, "let rf = v(rf_p) - v(rf_n)", "let if = v(if_i_p) - v(if_i_n)", f"wrdata {waveform} rf if"]
+        commands += [TRANSIENT, "let rf = v(rf_p) - v(rf_n)", "let if_i = v(if_i_p) - v(if_i_n)",
+                     "let if_q = v(if_q_p) - v(if_q_n)", f"wrdata {waveform} rf if_i if_q"]
         if margins:
             commands += [f"let margin_{name} = {device}[vds] - {device}[vdsat]" for name, device in vectors]
             commands.append(f"wrdata {margin_file} " + " ".join(f"margin_{name}" for name, _ in vectors))
         self._run(commands + ["destroy all", "delete all", f"save {SAVED}"])
-        gain, _, if_amplitude = conversion_gain(waveform)
+
+        figures = quadrature_conversion(read_wrdata(waveform))
         waveform.unlink()
         margin = None
         if margins:
             margin = least_margin_mv(read_wrdata(margin_file), WINDOW_S[0])
             margin_file.unlink()
-        return gain, if_amplitude, margin
+        return figures, margin
 
     def _last_values(self, analysis, vectors):
         """{name: last point} of each device vector after one analysis."""
@@ -198,14 +203,17 @@ def main():
     with open(folder / "yield_ngspice.log", "w") as log:
         try:
             part = Part(folder, log)
-            _, reading, _ = part.chain(trim.MID_CODE, *READ_AT, margins=False)
-            report("read_if_mv", reading * 1e3, 5)
-            code = trim.pick_code(reading)
+            read, _ = part.chain(trim.MID_CODE, *READ_AT, margins=False)
+            report("read_if_mv", read["if_amplitude"] * 1e3, 5)
+            report("read_q_mv", read["q_if_amplitude"] * 1e3, 5)
+            code = trim.pick_code(read["if_amplitude"], read["q_if_amplitude"])
             figures["code"] = code
             print(f"code = {code}")
             for place, temp in TEMPERATURES.items():
-                gain, _, margin = part.chain(code, SUPPLY, temp)
-                report(f"gain_{place}_db", gain)
+                trimmed, margin = part.chain(code, SUPPLY, temp)
+                report(f"gain_{place}_db", trimmed["gain_db"])
+                report(f"q_gain_{place}_db", trimmed["q_gain_db"])
+                report(f"irr_{place}_db", trimmed["irr_db"], 2)
                 report(f"sat_margin_{place}_mv", margin, 2)
             for place, temp in TEMPERATURES.items():
                 for ramp, (ratio, current) in part.start_up(code, SUPPLY, temp).items():

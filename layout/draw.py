@@ -565,7 +565,7 @@ TRACKS = (650, 1550, 2450, 3350)
 
 # Tank capacitors. The finger count may move by one or two to centre the
 # tank; the schematic's ad, as, pd and ps then follow it.
-TANK_FINGERS = 22
+TANK_FINGERS = 11
 TANK_FINGER = 2350
 TANK_LENGTH = 500
 

@@ -33,6 +33,11 @@ COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red", -40: "
 # printed s11_db carries a few decimals, so the curve's own worst is compared loosely
 S11_AGREEMENT_DB = 0.05
 
+LO_ERROR_DEGREES = np.linspace(-5, 5, 401)
+
+# a balanced chain with a perfect LO rejects the image without limit, so the curve is clipped here
+IRR_CEILING_DB = 80.0
+
 
 class PlotError(Exception):
     pass
@@ -216,6 +221,29 @@ def band_worst(frequency_ghz, s11_db, band=BAND_GHZ):
     return max(inside)
 
 
+# image rejection
+
+def irr_db(gain_ratio, phase_error, lo_error):
+    """Image rejection in dB from the chain's Q over I gain ratio and phase error and the LO's quadrature error.
+
+    Angles are in degrees, and lo_error can be an array. Both phase errors must be counted the same way round,
+    positive where Q lags I by more than 90 degrees, because they add. The result is clipped at IRR_CEILING_DB.
+    """
+    if isinstance(gain_ratio, bool) or not (math.isfinite(gain_ratio) and gain_ratio > 0):
+        raise PlotError(f"the gain ratio {gain_ratio!r} is not a positive number")
+    if not math.isfinite(phase_error):
+        raise PlotError(f"the phase error {phase_error!r} is not finite")
+    lo_error = np.asarray(lo_error, dtype=float)
+    if not np.all(np.isfinite(lo_error)):
+        raise PlotError("an LO error is not finite")
+
+    cross = 2 * gain_ratio * np.cos(np.radians(phase_error + lo_error))
+    wanted = 1 + cross + gain_ratio ** 2
+    image = np.maximum(1 - cross + gain_ratio ** 2, wanted * 10 ** (-IRR_CEILING_DB / 10))
+    irr = 10 * np.log10(wanted / image)
+    return float(irr) if irr.ndim == 0 else irr
+
+
 # corners and limits
 
 def corner_table():
@@ -357,7 +385,22 @@ def plot_supply(options):
     save(chart, axes, "gain_supply.png")
 
 
-PLOT_FUNCTIONS = {"gain_code": plot_gain_code, "s11": plot_s11, "noise": plot_noise, "supply": plot_supply}
+def plot_irr_lo(options):
+    gain_ratio, phase_error = options.quadrature
+    chain = irr_db(gain_ratio, phase_error, LO_ERROR_DEGREES)
+    lo_alone = irr_db(1.0, 0.0, LO_ERROR_DEGREES)
+
+    chart, axes = new_figure(f"Image rejection, chain with g = {gain_ratio:.4f} and e = {phase_error:+.2f} deg",
+                             "LO quadrature error (deg)", "image rejection (dB)")
+    axes.plot(LO_ERROR_DEGREES, chain, color="tab:green", label="chain and LO")
+    axes.plot(LO_ERROR_DEGREES, lo_alone, "--", color="0.5", label="LO error alone")
+    for degrees in (-2, -1, 1, 2):
+        print(f"  LO error {degrees:+d} deg: IRR {irr_db(gain_ratio, phase_error, degrees):.1f} dB")
+    save(chart, axes, "irr_lo_error.png", location="lower center")
+
+
+PLOT_FUNCTIONS = {"gain_code": plot_gain_code, "s11": plot_s11, "noise": plot_noise, "supply": plot_supply,
+                  "irr_lo": plot_irr_lo}
 
 
 def main(argv=None):
@@ -366,14 +409,23 @@ def main(argv=None):
     parser.add_argument("-j", type=int, default=2, help="cores for signoff sim (default 2)")
     parser.add_argument("--without-model", action="store_true", help="draw gain_code from the transistors alone")
     parser.add_argument("--reuse", action="store_true", help="redraw from the runs left in build/plots, running nothing")
+    parser.add_argument("--quadrature", nargs=2, type=float, metavar=("G", "E"),
+                        help="the chain's Q over I gain ratio and phase error in degrees, for irr_lo")
     options = parser.parse_args(argv)
     unknown = set(options.plots) - set(PLOT_FUNCTIONS)
     if unknown:
         parser.error(f"no plot named {', '.join(sorted(unknown))}; the plots are {', '.join(PLOT_FUNCTIONS)}")
+    if "irr_lo" in options.plots and options.quadrature is None:
+        parser.error("irr_lo needs --quadrature G E, the chain's measured Q over I gain ratio and phase error")
+
+    names = options.plots or list(PLOT_FUNCTIONS)
+    if not options.plots and options.quadrature is None:
+        print("note: irr_lo is left out because --quadrature was not given")
+        names.remove("irr_lo")
 
     pyplot()
     PLOTS.mkdir(parents=True, exist_ok=True)
-    for name in options.plots or PLOT_FUNCTIONS:
+    for name in names:
         print(f"{name}:", flush=True)
         try:
             PLOT_FUNCTIONS[name](options)

@@ -27,7 +27,8 @@ DOC = ROOT / "doc" / "yield.rst"
 LINE = re.compile(r"^([A-Za-z_]\w*) = (.*)$")
 FAILED = re.compile(r"^yield bench failed: .*$", re.M)
 
-TITLES = {"gain": "Trimmed conversion gain", "sat_margin": "Least Vds - Vdsat, LNA and mixer",
+TITLES = {"gain": "Trimmed conversion gain, I path", "q_gain": "Trimmed conversion gain, Q path",
+          "irr": "Image rejection, trimmed", "sat_margin": "Least Vds - Vdsat, LNA and both mixers",
           "iref_ratio": "Reference current after the ramp over its designed value",
           "startup_current": "Start-up circuit current after the ramp"}
 UNITS = {"db": "dB", "mv": "mV", "na": "nA"}

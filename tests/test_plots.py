@@ -1,5 +1,6 @@
 import importlib.util
 import io
+import math
 import tempfile
 import unittest
 from contextlib import redirect_stdout
@@ -172,6 +173,46 @@ class BandWorst(unittest.TestCase):
     def test_sweep_short_of_the_band_fails(self):
         with self.assertRaises(plots.PlotError):
             plots.band_worst([2.42, 2.44, 2.48], [-10.0, -12.0, -14.0])
+
+
+class ImageRejection(unittest.TestCase):
+
+    def test_one_degree_of_lo_error_alone(self):
+        self.assertAlmostEqual(plots.irr_db(1.0, 0.0, 1.0), 41.18, delta=0.01)
+        self.assertAlmostEqual(plots.irr_db(1.0, 0.0, -1.0), 41.18, delta=0.01)
+
+    def test_dead_q_half(self):
+        self.assertAlmostEqual(plots.irr_db(0.5, 0.0, 0.0), 20 * math.log10(3), places=9)
+
+    def test_perfect_quadrature_is_clipped(self):
+        self.assertEqual(plots.irr_db(1.0, 0.0, 0.0), plots.IRR_CEILING_DB)
+        self.assertEqual(plots.irr_db(1.0, 2.0, -2.0), plots.IRR_CEILING_DB)
+
+    def test_chain_and_lo_errors_add(self):
+        self.assertAlmostEqual(plots.irr_db(1.0, 0.5, 0.5), plots.irr_db(1.0, 0.0, 1.0), places=9)
+        self.assertGreater(plots.irr_db(1.0, 1.0, -0.5), plots.irr_db(1.0, 1.0, 0.5))
+
+    def test_sweep_over_the_lo_error(self):
+        lo_error = plots.LO_ERROR_DEGREES
+        irr = plots.irr_db(1.01, 0.3, lo_error)
+        self.assertEqual(irr.shape, lo_error.shape)
+        self.assertTrue(lo_error[0] == -5 and lo_error[-1] == 5)
+        self.assertAlmostEqual(lo_error[irr.argmax()], -0.3, places=6)
+        self.assertLess(irr.max(), plots.IRR_CEILING_DB)
+        self.assertAlmostEqual(irr.max(), plots.irr_db(1.01, 0.0, 0.0), places=9)
+
+    def test_bad_inputs_fail(self):
+        for gain_ratio, phase_error, lo_error in ((0.0, 0.0, 1.0), (-1.0, 0.0, 1.0), (math.nan, 0.0, 1.0),
+                                                  (True, 0.0, 1.0), (1.0, math.inf, 1.0), (1.0, 0.0, [1.0, math.nan])):
+            with self.subTest(gain_ratio=gain_ratio, phase_error=phase_error, lo_error=lo_error):
+                with self.assertRaises(plots.PlotError):
+                    plots.irr_db(gain_ratio, phase_error, lo_error)
+
+    def test_plot_needs_the_chain_figures(self):
+        with redirect_stdout(io.StringIO()), io.StringIO() as errors:
+            from contextlib import redirect_stderr
+            with redirect_stderr(errors), self.assertRaises(SystemExit):
+                plots.main(["irr_lo"])
 
 
 if __name__ == "__main__":

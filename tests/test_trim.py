@@ -16,19 +16,43 @@ def as_reading(value):
 
 class Procedure(unittest.TestCase):
 
+    def pick(self, case, table=TABLE):
+        return trim.pick_code(as_reading(case["reading"]), as_reading(case["q_reading"]), table)
+
     def test_known_best_codes(self):
         for case in CASES["picks"]:
             with self.subTest(case["why"]):
-                self.assertEqual(trim.pick_code(case["reading"], TABLE), case["code"])
+                self.assertEqual(self.pick(case), case["code"])
 
     def test_codes_zero_and_fifteen_are_reached(self):
-        picked = {trim.pick_code(case["reading"], TABLE) for case in CASES["picks"]}
+        picked = {self.pick(case) for case in CASES["picks"]}
         self.assertTrue({0, 15} <= picked)
 
     def test_refused_readings(self):
         for case in CASES["refused"]:
             with self.subTest(case["why"]), self.assertRaises(trim.TrimError):
-                trim.pick_code(as_reading(case["reading"]), TABLE)
+                self.pick(case)
+
+    def test_q_within_the_balance_passes(self):
+        for case in CASES["balanced_q"]:
+            with self.subTest(case["why"]):
+                self.assertEqual(self.pick(case), case["code"])
+
+    def test_refused_q_readings(self):
+        for case in CASES["refused_q"]:
+            with self.subTest(case["why"]), self.assertRaisesRegex(trim.TrimError, "Q"):
+                self.pick(case)
+
+    def test_code_follows_i_alone(self):
+        for case in CASES["picks"]:
+            for q_over_i_db in (-0.19, 0.19):
+                q_reading = case["reading"] * 10 ** (q_over_i_db / 20)
+                with self.subTest(case["why"], q_over_i_db=q_over_i_db):
+                    self.assertEqual(trim.pick_code(case["reading"], q_reading, TABLE), case["code"])
+
+    def test_q_reading_is_required(self):
+        with self.assertRaises(TypeError):
+            trim.pick_code(CASES["picks"][0]["reading"])
 
     def test_pin_amplitude_of_minus_40_dbm(self):
         self.assertAlmostEqual(trim.PIN_AMPLITUDE_V, 4.472e-3, delta=1e-6)
@@ -37,9 +61,9 @@ class Procedure(unittest.TestCase):
     def test_slope_scales_the_correction(self):
         # 0.4 dB low asks for +0.2 dB at half a dB per dB, and +0.4 dB at one
         typical, _, shifts = TABLE
-        reading = CASES["picks"][1]["reading"]
-        self.assertEqual(trim.pick_code(reading, TABLE), 10)
-        self.assertEqual(trim.pick_code(reading, (typical, 1.0, shifts)), 12)
+        case = CASES["picks"][1]
+        self.assertEqual(self.pick(case), 10)
+        self.assertEqual(self.pick(case, (typical, 1.0, shifts)), 12)
 
     def test_correction_slope(self):
         # parts whose gain error is 0.7 of their reading error, either side of typical

@@ -1,12 +1,17 @@
 import datetime
 import importlib.util
+import io
 import math
+import os
 import tempfile
 import unittest
+from contextlib import redirect_stdout
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 
+from frontend import trim, yield_bench
 from frontend.measure import MeasureError
 from frontend.yield_bench import LIMITS, failures, least_margin_mv, worst
 
@@ -17,6 +22,7 @@ SPEC.loader.exec_module(record)
 
 GOOD = {"code": 8.0,
         "gain_cold_db": 19.8, "gain_hot_db": 19.4, "sat_margin_cold_mv": 160.0, "sat_margin_hot_mv": 140.0,
+        "q_gain_cold_db": 19.7, "q_gain_hot_db": 19.3, "irr_cold_db": 52.0, "irr_hot_db": 48.0,
         "iref_ratio_cold_10us": 1.0, "iref_ratio_cold_1ms": 1.0, "iref_ratio_hot_10us": 1.0, "iref_ratio_hot_1ms": 1.0,
         "startup_current_cold_10us_na": 1.3, "startup_current_cold_1ms_na": 1.3,
         "startup_current_hot_10us_na": 40.0, "startup_current_hot_1ms_na": 40.0}
@@ -40,6 +46,8 @@ class Judgement(unittest.TestCase):
 
     def test_limits_are_the_specifications(self):
         self.assertEqual(LIMITS["gain_cold_db"], (14.0, None))
+        self.assertEqual(LIMITS["q_gain_hot_db"], (14.0, None))
+        self.assertEqual(LIMITS["irr_cold_db"], (35.0, None))
         self.assertEqual(LIMITS["sat_margin_hot_mv"], (50.0, None))
         self.assertEqual(LIMITS["iref_ratio_hot_1ms"], (0.95, None))
         self.assertEqual(LIMITS["startup_current_cold_10us_na"], (None, 1000.0))
@@ -105,6 +113,66 @@ class Margin(unittest.TestCase):
             least_margin_mv({"time": time}, 0.0)
         with self.assertRaises(MeasureError):
             least_margin_mv({"time": time, "margin_a": time}, 50e-9)
+
+
+class FakePart:
+    """Stands in for the simulator, with fixed I and Q amplitudes at every chain run."""
+
+    def __init__(self, reading, q_reading):
+        self.reading = reading
+        self.q_reading = q_reading
+        self.runs = []
+
+    def __call__(self, folder, log):
+        return self
+
+    def chain(self, code, vdd, temp, margins=True):
+        self.runs.append((code, vdd, temp, margins))
+        figures = {"gain_db": 19.8, "q_gain_db": 19.7, "irr_db": 50.0,
+                   "if_amplitude": self.reading, "q_if_amplitude": self.q_reading}
+        return figures, 150.0 if margins else None
+
+    def start_up(self, code, vdd, temp):
+        return {ramp: (1.0, 1.3) for ramp in yield_bench.RAMPS}
+
+
+class ProductionRead(unittest.TestCase):
+
+    TYPICAL = trim.PIN_AMPLITUDE_V * 10 ** (trim.load_table()[0] / 20)
+
+    def run_bench(self, part):
+        output = io.TextIOWrapper(io.BytesIO(), encoding="utf-8")
+        with tempfile.TemporaryDirectory() as folder, mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder}), \
+                mock.patch.object(yield_bench, "Part", part), redirect_stdout(output):
+            try:
+                yield_bench.main()
+                exit_message = None
+            except SystemExit as error:
+                exit_message = str(error.code)
+        output.flush()
+        return output.buffer.getvalue().decode(), exit_message
+
+    def test_balanced_part_reads_both_outputs_and_passes(self):
+        part = FakePart(self.TYPICAL, self.TYPICAL * 10 ** (0.1 / 20))
+        printed, exit_message = self.run_bench(part)
+        self.assertIsNone(exit_message)
+        self.assertEqual(part.runs[0], (trim.MID_CODE, 1.8, 27, False))
+        figures = record.parse_figures(printed)
+        self.assertAlmostEqual(figures["read_q_mv"], part.q_reading * 1e3, places=4)
+        self.assertEqual(figures["code"], trim.MID_CODE)
+        self.assertEqual(failures(figures), [])
+        self.assertIn("passes = 1", printed)
+
+    def test_dead_q_half_or_mixer_fails_the_sample(self):
+        for why, q_reading in (("dead Q half", self.TYPICAL / 2), ("dead Q mixer", 1e-6)):
+            with self.subTest(why):
+                part = FakePart(self.TYPICAL, q_reading)
+                printed, exit_message = self.run_bench(part)
+                self.assertRegex(exit_message, "^yield bench failed: Q reads")
+                self.assertIn("read_q_mv", printed)
+                self.assertIn("passes = 0", printed)
+                self.assertEqual(len(part.runs), 1)
+                self.assertTrue(failures(record.parse_figures(printed)))
 
 
 class SampleLogs(unittest.TestCase):
