@@ -297,6 +297,23 @@ Off current read on the enable edge
    vdd (0.0098 uA at tt).
 
 
+Quadrature LO path
+------------------
+
+Tank centred at 2.23 GHz with the second mixer
+   With the Q mixer and buffer added on the same tank and the tank left as it was, the LNA's gain peaked at
+   2.23 GHz and read 21.16 dB at 2.40 GHz, against 23.72 dB before (``lna_gain``, tt, extracted), and the chain
+   gave 17.29 dB on both paths against 20.00 dB (``chain``, tt, extracted, on commit e66ca78). By the plan's
+   estimate, not measured here, the second mixer's coupling capacitor and transconductor gate load each tank
+   side with about 96 fF and 109 uS at 2.44 GHz. The MOS tank capacitor went from 22 fingers (about 220 fF) to
+   11 (about 110 fF), and each shunt resistor from l = 5.5 to 7.1 um (1.9 kohm at dc) to give back the
+   conductance. A first try at 13 fingers put the peak at 2.40 GHz, at the band's edge. With 11 fingers the peak
+   is at 2.445 GHz and the gain 23.76, 23.88 and 23.82 dB at 2.40, 2.44 and 2.48 GHz, against 23.72, 23.80 and
+   23.70 dB with one mixer, so the loaded tank's resistance is back where it was; the chain gives 19.89 dB on
+   each path with 86.5 dB of image rejection (``lna_gain`` and ``chain``, tt, extracted).
+   ``signoff run signoff/lna_core.toml`` passes on the redrawn cell.
+
+
 Model
 -----
 

@@ -316,3 +316,62 @@ remaining cells, against the circuits as built, before the power-down was drawn 
      - ``lo_bias`` is pulled to vdd in power-down, and the switch replica's leg is opened by an nfet in series
        with its tail resistor, which also saves its current.
      - ``off_stress`` (``power_down``, ff_hot, LO running)
+
+Quadrature LO path review
+-------------------------
+
+The plan's section on a quadrature LO path (a second mixer and IF buffer on the same tank, an LO in quadrature at
+four pins, one shared mixer bias, smaller follower sinks) was read against the specification and the as-built
+circuits, with its budgets worked by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - An image rejection computed from the gain ratio g and phase error e uses e only through cos e. With the Q
+       LO pins or the Q IF pins swapped, g stays near 1 and the phase difference is still 90 degrees in size,
+       so it reads about 50 dB while the receiver keeps the image and rejects the wanted channel.
+     - serious
+     - Image rejection is \|Z(+10 MHz)\| over \|Z(-10 MHz)\| of Z = I + jQ, with the Q LO 90 degrees behind I and
+       the wanted tone below the LO, so a swapped sideband reads negative.
+     - ``image_rejection`` (``chain``, three corners) with the planted fault ``q_lo_swapped``;
+       ``image_rejection_mismatch`` (``trim``, 8 samples); ``tests/test_quadrature.py`` (a Q path inverted
+       must read negative)
+   * - 33
+     - A 0.1 dB I/Q gain target is 1.7 sigma of the pair's mismatch (0.67% for the mixer loads' res_high_po), so
+       about one sample in eleven misses it, while the image rejection still holds near 40 dB at three sigma.
+     - minor
+     - The row is image rejection of at least 35 dB; the gain ratio and phase error are printed beside it.
+     - ``image_rejection_mismatch`` (``trim``, 8 samples, with ``gain_ratio_db`` and ``phase_error_deg``
+       printed)
+   * - 34
+     - Production reads only the I output, so a part with a dead Q half (g = 0.5, image rejection 9.5 dB) or a
+       dead Q mixer trims cleanly and ships.
+     - minor
+     - The production step reads the Q amplitude too and refuses a part whose Q over I lies more than 0.2 dB
+       from 1.
+     - ``tests/test_trim.py`` with the cases ``refused_q`` (dead Q half, dead Q mixer, Q reading missing) and
+       ``balanced_q`` in ``tests/cases/trim_readings.json``; the ``trim`` testbench passes both readings
+   * - 35
+     - The locked start-up and saturation row covers every mixer device, but the sense devices copied only the
+       first mixer's nets, so the Q mixer's devices, with their own mismatch draws, were never checked at slow,
+       -40 C, 1.62 V.
+     - minor
+     - Sense devices for the Q mixer's transconductors and quad in the saturation and start-up testbenches.
+     - ``saturation`` (locked, ``startup``), ``saturation_codes_slow_cold``, ``saturation_codes_fast_hot``,
+       ``saturation_fast_hot`` and ``startup_enable_saturation`` (``benches/sense_devices.inc``)
+   * - 36
+     - With 60 uA sinks the 10 kohm load's current, which follows vdd one for one, is 60% of each follower's,
+       so the follower's gain change from 1.62 to 1.98 V doubles and the supply term grows from 0.31 to about
+       0.36 dB; and the Q path adds about 13% to every chain transient.
+     - minor
+     - Sinks of 80 uA (4.75 mW at typical); image rejection and the Q gain taken from the chain and trim
+       testbenches' existing transients; the CPU budget is closed in the model and run-time work that
+       follows.
+     - ``supply_term`` (``trim``, on ``signoff/pending``); the CPU time that ``.ci/run`` prints

@@ -1,34 +1,44 @@
 # 2.4 GHz receive front end
 
 A SKY130 hard macro that takes a 2.40 to 2.48 GHz signal at two differential 50 ohm RF pins and delivers a
-10 MHz IF at two source-follower outputs, with a 2.41 GHz LO from outside. It runs from one supply of 1.62 to
-1.98 V over -40 to 85 C and is built from nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1.
-The input match works at low current: a MIM capacitor across each input device's Cgs lets Ls, Lg and
-Cgs + Cex resonate at 2.44 GHz and present 50 ohms with a small device at about 0.6 mA a half. Lg is the bond
-wire in series with an on-chip gate spiral, so Ct stays near 0.4 pF and the input runs at a usable fT.
-An `enable` pin puts the macro into power-down, where every bias node is held at a rail.
+10 MHz IF in quadrature, an I and a Q pair of source-follower outputs, from an LO at 2.41 GHz that comes from
+outside in quadrature. The microcontroller combines the two into I + jQ and rejects the image, which lies 20 MHz
+above the wanted channel, inside the band. It runs from one supply of 1.62 to 1.98 V over -40 to 85 C and is
+built from nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1. The input match works at low
+current: a MIM capacitor across each input device's Cgs lets Ls, Lg and Cgs + Cex resonate at 2.44 GHz and
+present 50 ohms with a small device at about 0.6 mA a half. Lg is the bond wire in series with an on-chip gate
+spiral, so Ct stays near 0.4 pF and the input runs at a usable fT. An `enable` pin puts the macro into
+power-down, where every bias node is held at a rail.
 
 ```
- rf_p ─Lg─┬─Lgate─Cdc─┐  ┌─────┐ Cc ┌───────┐    ┌───────────┐
-         pad          ├──┤ lna ├─||─┤ mixer ├────┤ if_buffer ├── if_p, if_n  (2 pF || 10 kohm each)
- rf_n ─Lg─┴─Lgate─Cdc─┘  └──┬──┘    └─┬───┬─┘    └─────┬─────┘
-                            │ fixed,   │   └─ lo_p, lo_n (2.41 GHz, AC coupled)
-                            │ switched │
-             ┌──────────────┴──┐       │                │
-   code[3:0]─┤   trim_mirror   │       │                │
-             └──────────────┬──┘       │                │
-             ┌──────────────┴──────────┴────────────────┴──┐
-             │     reference: beta multiplier, start-up     │
-             └──────────────────────────────────────────────┘
+ rf_p ─Lg─┬─Lgate─Cdc─┐  ┌─────┐    ┌─────────┐    ┌─────────────┐
+         pad          ├──┤ lna ├─┬──┤ mixer_i ├────┤ if_buffer_i ├── if_i_p, if_i_n
+ rf_n ─Lg─┴─Lgate─Cdc─┘  └──┬──┘ │  └─┬──┬──┬─┘    └──────┬──────┘   (2 pF || 10 kohm each)
+                            │    │    │  │  └─ lo_i_p, lo_i_n (2.41 GHz, AC coupled)
+                            │    │  ┌─┴──┴────┐    ┌─────────────┐
+                            │    └──┤ mixer_q ├────┤ if_buffer_q ├── if_q_p, if_q_n
+                            │       └─┬──┬──┬─┘    └──────┬──────┘   (2 pF || 10 kohm each)
+                            │         │  │  └─ lo_q_p, lo_q_n (90 degrees behind lo_i)
+                            │   ┌─────┴──┴───┐            │
+                            │   │ mixer_bias │ one copy,  │
+                            │   └─────┬──────┘ both mixers│
+             ┌──────────────┴──┐      │                   │
+   code[3:0]─┤   trim_mirror   │      │                   │
+             └──────────────┬──┘      │                   │
+             ┌──────────────┴─────────┴───────────────────┴──┐
+             │       reference: beta multiplier, start-up     │
+             └────────────────────────────────────────────────┘
    enable ─┤ mode_control ├─ en, en_n to every block
 ```
 
-The LNA is a differential inductively degenerated cascode with spiral tank loads. It is AC coupled, with no
-interstage match, into a double-balanced Gilbert mixer with res_high_po loads and resistor current sinks, and the
-IF leaves through an LVT source follower on each side. A beta-multiplier constant-gm reference with cascoded
-outputs biases every block, and the LNA bias passes through a 4-bit binary-weighted mirror whose code sits on
-pins. Production test reads one IF amplitude at 27 C, 1.8 V and mid code, and `frontend/trim.py` picks the
-code. The cells `lna_core`, `mixer_core` and `trim_mirror` are drawn (`layout/draw.py`). The passives,
+The LNA is a differential inductively degenerated cascode with spiral tank loads. Its tank feeds two identical
+double-balanced Gilbert mixers, I and Q, each AC coupled from the tank with no interstage match and to its own LO
+pair, with res_high_po loads and resistor current sinks; one mixer bias sets both mixers' gate and switch lines,
+so that the two paths see one bias. Each IF leaves through an LVT source follower on each side. A beta-multiplier
+constant-gm reference with cascoded outputs biases every block, and the LNA bias passes through a 4-bit
+binary-weighted mirror whose code sits on pins. Production test reads the I and Q amplitudes at 27 C, 1.8 V and
+mid code, and `frontend/trim.py` picks the code from the I reading and refuses a part whose Q reading does not
+match it. The cells `lna_core`, `mixer_core` and `trim_mirror` are drawn (`layout/draw.py`). The passives,
 inductors, reference, mixer bias, IF buffer and mode control are simulated from their schematics.
 
 ![The drawn cells: trim_mirror above, lna_core and mixer_core below](doc/layout.png)
@@ -99,11 +109,19 @@ them are in `doc/design_review.rst`.
 | Pin | Direction | Description |
 |---|---|---|
 | rf_p, rf_n | input | RF pins, 50 ohms each to ground (100 ohms differential), through the bond wire and pad |
-| lo_p, lo_n | input | LO, 2.41 GHz, 300 mV peak a pin in antiphase from 50 ohms, AC coupled inside |
-| if_p, if_n | output | IF, into 2 pF in parallel with 10 kohm a side |
+| lo_i_p, lo_i_n | input | I LO, 2.41 GHz, 600 mV peak differential from 50 ohms a pin, AC coupled inside |
+| lo_q_p, lo_q_n | input | Q LO, as the I LO and 90 degrees behind it |
+| if_i_p, if_i_n | output | I IF, into 2 pF in parallel with 10 kohm a side |
+| if_q_p, if_q_n | output | Q IF, into 2 pF in parallel with 10 kohm a side |
 | code0 to code3 | input | trim code, static CMOS levels; code 8 (1000) is mid code |
 | enable | input | high for receive, low for power-down, a static CMOS level |
 | vdd, vss | supply | 1.62 to 1.98 V |
+
+The image-rejection convention, used everywhere in this project: the Q LO is 90 degrees behind the I LO, and
+the wanted tone, below the LO, then lands at +10 MHz in Z = I + jQ (each output taken as its differential
+voltage) and its image at -10 MHz. Image rejection is |Z(+10 MHz)| over |Z(-10 MHz)| for the wanted tone, read
+over one Fourier window of the chain's transient (`frontend/quadrature.py`). A Q path inverted against its LO
+reads negative. The gain ratio |Q|/|I| and the phase error, angle(Q/I) + 90 degrees, are printed beside it.
 
 The LNA current is (19 + code)/27 of its nominal value, 0.70 at code 0 and 1.26 at code 15. The 19 fixed
 units of the trim mirror feed the LNA's cascode line and drop through its level shift; the code units join its
