@@ -129,16 +129,17 @@ gate line below the shift.
 
 ## Trim
 
-The production reading is the differential IF amplitude in volts (peak) with a -40 dBm tone at 2.40 GHz from a
-100 ohm differential source, at 27 C, 1.8 V and code 8. `frontend.trim.pick_code(reading)` returns the code. A
-source-referred reading moves with 20 log|1 + S11| as well as with the pin-referred gain, and a process corner
-moves the two in another ratio than a mismatch sample does, so the map from reading to code comes from the
-model. Model runs of the three process corners and 12 mismatch samples at 27 C and 1.8 V give 0.789 dB of gain
-correction per dB of reading error (a least-squares fit), and the typical part's model gain against code turns
-the correction into the code whose gain lies nearest. The procedure refuses a missing, non-finite, zero or
-negative reading, and one whose implied correction lies more than 1 dB beyond the codes' reach. Its table,
-`frontend/trim_table.json`, is written by `make trim-table`. The datasheet (`doc/datasheet.rst`) gives the
-procedure as production test runs it.
+The production reading is the differential amplitude of each IF pair in volts (peak) with a -40 dBm tone at
+2.40 GHz from a 100 ohm differential source, at 27 C, 1.8 V and code 8. `frontend.trim.pick_code(reading,
+q_reading)` returns the code from the I reading. A source-referred reading moves with 20 log|1 + S11| as well as
+with the pin-referred gain, and a process corner moves the two in another ratio than a mismatch sample does, so
+the map from reading to code comes from the model. Model runs of the three process corners and 12 mismatch
+samples at 27 C and 1.8 V give 0.777 dB of gain correction per dB of reading error (a least-squares fit), and
+the typical part's model gain against code turns the correction into the code whose gain lies nearest. The
+procedure refuses a missing, non-finite, zero or negative reading of either pair, one whose implied correction
+lies more than 1 dB beyond the codes' reach, and a part whose Q reading lies more than 0.2 dB from its I reading,
+such as one with a dead Q half or a dead Q mixer. Its table, `frontend/trim_table.json`, is written by `make
+trim-table`. The datasheet (`doc/datasheet.rst`) gives the procedure as production test runs it.
 
 ## Power-down
 
