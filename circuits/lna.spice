@@ -42,10 +42,10 @@ xpull_gate gate_bias en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0
 xpull_cascode cascode_bias en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xpull_gate
 
 * tanks
-xld_p vdd out_p spiral inductance=10n q=8  $ loaded q near 4, the spiral takes half the loss so the resistor corners just offset gm
-xld_n vdd out_n spiral inductance=10n q=8
-xrd_p vdd out_p vss sky130_fd_pr__res_high_po w=1.41 l=7.1  $ 1.9 kohm at dc, rp near 630 ohms with the spiral and both mixers
-xrd_n vdd out_n vss sky130_fd_pr__res_high_po w=1.41 l=7.1
+xld_p vdd out_p spiral inductance=8n q=8  $ 8 nH so that mos capacitance, not the mixers' mim, sets most of the tank: 10 nH with both mixers moved the peak 80 MHz over corners
+xld_n vdd out_n spiral inductance=8n q=8
+xrd_p vdd out_p vss sky130_fd_pr__res_high_po w=1.41 l=12  $ 3.2 kohm at dc, rp near 630 ohms with the spiral and both mixers, loaded q near 5
+xrd_n vdd out_n vss sky130_fd_pr__res_high_po w=1.41 l=12
 
 xcore g_p g_n s_p s_n out_p out_n gate_bias cascode_bias vdd vss lna_core
 

@@ -17,7 +17,7 @@ xreplica_cascode bias cascode replica_mid vss sky130_fd_pr__nfet_01v8 w=12 l=0.1
 
 * tank capacitors, gate on the drain, channel at vss
 * these sit at vds=0 in inversion, so leave them out of any saturation margin check.
-xtank_p vss d_p vss vss sky130_fd_pr__nfet_01v8 w=25.85 l=0.5 nf=11 ad=3.948 as=3.948 pd=31.56 ps=31.56  $ about 110 fF, centres the tank at 2.44 GHz on the extracted core with both mixers on it (220 fF with one), l=0.5 and short fingers keep its series resistance low
-xtank_n vss d_n vss vss sky130_fd_pr__nfet_01v8 w=25.85 l=0.5 nf=11 ad=3.948 as=3.948 pd=31.56 ps=31.56  $ same as xtank_p
+xtank_p vss d_p vss vss sky130_fd_pr__nfet_01v8 w=49.5 l=0.5 nf=22 ad=6.93 as=7.56 pd=55.66 ps=60.72  $ about 220 fF, with 8 nH and both mixers centres the tank at 2.44 GHz on the extracted core; moves under 1% over corners and against the mim corners, l=0.5 and short fingers keep its series resistance near 4 ohms
+xtank_n vss d_n vss vss sky130_fd_pr__nfet_01v8 w=49.5 l=0.5 nf=22 ad=6.93 as=7.56 pd=55.66 ps=60.72  $ same as xtank_p
 
 .ends lna_core

@@ -305,13 +305,30 @@ Tank centred at 2.23 GHz with the second mixer
    2.23 GHz and read 21.16 dB at 2.40 GHz, against 23.72 dB before (``lna_gain``, tt, extracted), and the chain
    gave 17.29 dB on both paths against 20.00 dB (``chain``, tt, extracted, on commit e66ca78). By the plan's
    estimate, not measured here, the second mixer's coupling capacitor and transconductor gate load each tank
-   side with about 96 fF and 109 uS at 2.44 GHz. The MOS tank capacitor went from 22 fingers (about 220 fF) to
-   11 (about 110 fF), and each shunt resistor from l = 5.5 to 7.1 um (1.9 kohm at dc) to give back the
-   conductance. A first try at 13 fingers put the peak at 2.40 GHz, at the band's edge. With 11 fingers the peak
-   is at 2.445 GHz and the gain 23.76, 23.88 and 23.82 dB at 2.40, 2.44 and 2.48 GHz, against 23.72, 23.80 and
-   23.70 dB with one mixer, so the loaded tank's resistance is back where it was; the chain gives 19.89 dB on
-   each path with 86.5 dB of image rejection (``lna_gain`` and ``chain``, tt, extracted).
-   ``signoff run signoff/lna_core.toml`` passes on the redrawn cell.
+   side with about 96 fF and 109 uS at 2.44 GHz. As the plan has it, the MOS tank capacitor went from 22 fingers
+   (about 220 fF) to 11 (about 110 fF), and each shunt resistor from l = 5.5 to 7.1 um (1.9 kohm at dc) to give
+   back the conductance. A first try at 13 fingers put the peak at 2.40 GHz. With 11 fingers the peak was at
+   2.445 GHz and the gain 23.76, 23.88 and 23.82 dB at 2.40, 2.44 and 2.48 GHz, and the chain gave 19.89 dB on
+   each path with 86.5 dB of image rejection (``lna_gain`` and ``chain``, tt, extracted), but see the next note.
+
+Tank peak at 2.485 GHz at ff_hot with 10 nH and both mixers
+   The whole sign-off run of commit 84f1216 put the tank's peak at 2.405, 2.445 and 2.485 GHz at ss_cold, tt and
+   ff_hot (``tank_centre``, ``lna_gain``, extracted), 80 MHz apart against 55 MHz with one mixer, so ff_hot
+   missed the band. Holding the MIM capacitance at its typical value alone brought both corners to within 7 MHz
+   of typical (1 MHz steps on copies of the run's decks): the MIM corners, not the transistors, set the spread.
+   Of the 34 MHz at ff_hot, Cex in the input match gave 14 MHz and the mixers' MIM capacitors 11 MHz. The second
+   mixer had taken the place of half the MOS tank capacitor, whose inversion capacitance moves little over the
+   corners and against the MIM. The spiral went from 10 to 8 nH, so that the tank needs about 530 fF, and the MOS
+   capacitor back to 22 fingers (2.25 um each, about 215 fF); each shunt resistor went to l = 12 um (3.2 kohm at
+   dc) to hold Rp, and the loaded Q rose from about 4 to 5. A 9 nH try spread 72 MHz (2.405 to 2.477 GHz). With
+   8 nH the peak is at 2.410, 2.443 and 2.472 GHz (1 MHz steps), and the gain 23.72, 23.87 and 23.76 dB at 2.40,
+   2.44 and 2.48 GHz at tt (``lna_gain``, extracted). The chain gives 19.86 dB with 86.5 dB of image rejection
+   (``chain``, tt). The LNA noise figure at slow, 85 C, 1.62 V, code 8 is 5.27 dB against 5.04 dB with one mixer
+   and 10 nH, and the least stability mu 1.0061 against 1.0091 (``noise``, ``stability``, extracted).
+   ``signoff run signoff/lna_core.toml`` passes on the redrawn cell. ``make trim-table`` on these circuits gives
+   0.793 dB of gain correction per dB of reading error, with the typical reading at 19.057 dB, against 0.789 dB
+   and 19.157 dB before the Q path; the Q path's devices take their own mismatch draws, so the fixed-seed
+   samples are other parts than before.
 
 
 Model

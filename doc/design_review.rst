@@ -113,7 +113,9 @@ simulation that shows it.
      - serious
      - Rp was re-split between spiral and shunt (Ld 10 nH, shunt 1.7 kohm, each about half the loss), so the
        resistor's pull on Rp offsets its pull on gm. The LNA's pin-to-tank gain at mid code stays within 0.67 dB
-       over the three corners and both supply ends (design notes).
+       over the three corners and both supply ends (design notes). With the Q path the tank is Ld 8 nH and a
+       3.2 kohm shunt beside both mixers, the spiral taking about two thirds of the loss, and the gain at
+       2.40 GHz spans 1.6 dB over the three corners (design notes, Quadrature LO path); the trim covers it.
      - ``lna_gain`` at the three corners; the spread goals
    * - 13
      - The trim reading is taken against a fixed -40 dBm source, so it is source-referred while the gain is

@@ -563,10 +563,10 @@ LNA_LENGTH = 150
 NEAR_BAR = 320
 TRACKS = (650, 1550, 2450, 3350)
 
-# Tank capacitors. The finger count may move by one or two to centre the
-# tank; the schematic's ad, as, pd and ps then follow it.
-TANK_FINGERS = 11
-TANK_FINGER = 2350
+# Tank capacitors. The finger count, or the finger's width for a finer step,
+# may move to centre the tank; the schematic's w, ad, as, pd and ps then follow it.
+TANK_FINGERS = 22
+TANK_FINGER = 2250
 TANK_LENGTH = 500
 
 # The bar's poly contacts keep 0.19 um from the diffusion, and the near bars

@@ -134,7 +134,7 @@ The production reading is the differential amplitude of each IF pair in volts (p
 q_reading)` returns the code from the I reading. A source-referred reading moves with 20 log|1 + S11| as well as
 with the pin-referred gain, and a process corner moves the two in another ratio than a mismatch sample does, so
 the map from reading to code comes from the model. Model runs of the three process corners and 12 mismatch
-samples at 27 C and 1.8 V give 0.777 dB of gain correction per dB of reading error (a least-squares fit), and
+samples at 27 C and 1.8 V give 0.793 dB of gain correction per dB of reading error (a least-squares fit), and
 the typical part's model gain against code turns the correction into the code whose gain lies nearest. The
 procedure refuses a missing, non-finite, zero or negative reading of either pair, one whose implied correction
 lies more than 1 dB beyond the codes' reach, and a part whose Q reading lies more than 0.2 dB from its I reading,
