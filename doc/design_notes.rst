@@ -328,7 +328,10 @@ Tank peak at 2.485 GHz at ff_hot with 10 nH and both mixers
    ``signoff run signoff/lna_core.toml`` passes on the redrawn cell. ``make trim-table`` on these circuits gives
    0.793 dB of gain correction per dB of reading error, with the typical reading at 19.057 dB, against 0.789 dB
    and 19.157 dB before the Q path; the Q path's devices take their own mismatch draws, so the fixed-seed
-   samples are other parts than before.
+   samples are other parts than before. The whole sign-off run of commit 684c95d then gave an untrimmed gain
+   spread of 1.96 dB over the corners and samples (18.81 to 20.78 dB) and a trimmed one of 0.82 dB (19.59 to
+   20.41 dB); ss_cold now trims to code 15, the top of the range, and the supply term reads 0.3454 dB at tt
+   (``trim``, extracted).
 
 
 Model

@@ -46,63 +46,72 @@ inductors, reference, mixer bias, IF buffer and mode control are simulated from 
 ## Results
 
 Every transistor figure below comes from one whole `signoff run signoff/frontend.toml` on a clean clone of
-commit 0ac7866, with `lna_core`, `mixer_core` and `trim_mirror` simulated from their extracted layouts
-(capacitance only) and the reference, mixer bias, IF buffer and mode control from their schematics. The
+commit 684c95d (its `.ci/run`), with `lna_core`, `mixer_core` and `trim_mirror` simulated from their extracted
+layouts (capacitance only) and the reference, mixer bias, IF buffers and mode control from their schematics. The
 testbench that made each figure is named, and model figures say so. Corners are tt (1.8 V, 27 C), ss_cold (slow,
 1.62 V, -40 C, res and cap high) and ff_hot (fast, 1.98 V, 85 C, res and cap low). Mismatch samples are at tt.
-Every figure is taken with `enable` high except those of the power-down section below.
+Every figure is taken with `enable` high and both LO pairs running, except those of the power-down section below.
+The locked rows are judged on the I path; the Q path has rows of its own.
 
 | Figure | Limit | Result | Worst at | Testbench |
 |---|---|---|---|---|
-| Conversion gain, mid code, typical | at least 14 dB | 20.00 dB (19.99 dB in the run of 62e181a) | tt | `chain` |
-| Conversion gain after trim, corners (1.62 and 1.98 V by -40 and 85 C each) | at least 14 dB | 19.79 to 20.34 dB | tt | `trim` |
-| Conversion gain after trim, 8 mismatch samples | at least 14 dB | 19.74 to 20.24 dB | sample 4 | `trim` |
-| Trimmed gain spread, corners and samples | at most 2 dB | 0.61 dB (untrimmed 1.38 dB) | | `trim` |
-| Trimmed gain spread, corners alone (own goal) | no wider than untrimmed | 0.55 dB (untrimmed 1.38 dB) | | `trim` |
+| Conversion gain, mid code, typical | at least 14 dB | 19.86 dB (Q path 19.86 dB) | tt | `chain` |
+| Conversion gain after trim, corners (1.62 and 1.98 V by -40 and 85 C each) | at least 14 dB | 19.59 to 20.41 dB | ss_cold | `trim` |
+| Conversion gain after trim, 8 mismatch samples | at least 14 dB | 19.64 to 20.14 dB | sample 2 | `trim` |
+| Q path conversion gain after trim, corners and 8 samples (own rows) | at least 14 dB | 19.59 to 20.41 dB | ss_cold | `trim` |
+| Image rejection, mid code, three corners (own row) | at least 35 dB | 86.5 dB | tt | `chain` |
+| Image rejection of the trimmed part, corners and 8 samples, 1.62 and 1.98 V by -40 and 85 C (own row) | at least 35 dB | 42.3 dB | sample 1 | `trim` |
+| Trimmed gain spread, corners and samples | at most 2 dB | 0.82 dB (untrimmed 1.96 dB) | | `trim` |
+| Trimmed gain spread, corners alone (own goal) | no wider than untrimmed | 0.82 dB (untrimmed 1.97 dB) | | `trim` |
 | S11, 2.40 to 2.48 GHz, every code | at most -8 dB | -13.9 dB | ss_cold, code 0 | `s11` |
-| LNA noise figure at 2.44 GHz | at most 6 dB | 3.69 to 3.80 dB (3.8043 dB at tt, 3.8041 dB in the run of 62e181a) | tt | `noise` |
-| LNA noise figure, 85 C, 1.62 and 1.98 V, slow and typical (own row) | at most 6 dB | 4.31 to 5.04 dB | ss_cold, 85 C, 1.62 V | `noise` |
-| LNA noise figure of the trimmed part at its code, corners and samples (own rows) | at most 6 dB | 4.66 dB | ss_cold, 85 C | `trim` |
-| Chain IIP3, mid code (model) | at least -20 dBm | -13.11 dBm | ss_cold | `model` |
-| Chain IIP3, code 15 (model, own row) | at least -20 dBm | -13.17 dBm | ss_cold | `model` |
-| Chain IIP3, two tones of -40 dBm, at the pins (own row) | at least -20 dBm | -17.10 dBm | tt | `two_tone` |
-| Model against transistors, conversion gain at mid code | within 1 dB | 0.07 dB | ss_cold | `model` |
-| LNA stability, least mu to 100 GHz, differential and common mode, codes 0, 8 and 15 | at least 1 | 1.0091 | ss_cold, code 0, 100 GHz | `stability` |
-| Supply power, 1.8 V, 27 C, typical | at most 5 mW | 3.79 mW | tt | `power` |
+| LNA noise figure at 2.44 GHz | at most 6 dB | 3.81 to 3.95 dB | tt | `noise` |
+| LNA noise figure, 85 C, 1.62 and 1.98 V, slow and typical (own row) | at most 6 dB | 4.48 to 5.27 dB | ss_cold, 85 C, 1.62 V | `noise` |
+| LNA noise figure of the trimmed part at its code, corners and samples (own rows) | at most 6 dB | 4.73 dB | ss_cold | `trim` |
+| Chain IIP3, mid code (model) | at least -20 dBm | -12.97 dBm | ss_cold | `model` |
+| Chain IIP3, code 15 (model, own row) | at least -20 dBm | -13.00 dBm | ss_cold | `model` |
+| Chain IIP3, two tones of -40 dBm, at the pins (own row) | at least -20 dBm | -17.51 dBm | tt | `two_tone` |
+| Model against transistors, conversion gain at mid code | within 1 dB | 0.12 dB | ss_cold | `model` |
+| LNA stability, least mu to 100 GHz, differential and common mode, codes 0, 8 and 15 | at least 1 | 1.0061 | ss_cold, code 0 | `stability` |
+| Supply power, 1.8 V, 27 C, typical, both paths | at most 5 mW | 4.75 mW | tt | `power` |
 | Start-up, reference current after 10 us and 1 ms ramps over its designed value, 10 samples | at least 0.95 | 1.000 | ss_cold | `startup` |
-| Least Vds - Vdsat, LNA and mixer, LO running, 1.62 V, slow, -40 C, 10 samples, codes 0, 8 and 15 | at least 50 mV | 139.5 mV | ss_cold sample 6, code 0 | `startup`, `saturation` |
-| Least Vds - Vdsat, as above, fast, 85 C, codes 0, 8 and 15 (own rows) | at least 50 mV | 135.1 mV | ff_hot, code 0 | `startup`, `saturation` |
+| Least Vds - Vdsat, LNA and both mixers, LO running, 1.62 V, slow, -40 C, 10 samples, codes 0, 8 and 15 | at least 50 mV | 159.5 mV | ss_cold sample 1, code 0 | `startup`, `saturation` |
+| Least Vds - Vdsat, as above, fast, 85 C, codes 0, 8 and 15 (own rows) | at least 50 mV | 135.2 mV | ff_hot, code 0 | `startup`, `saturation` |
 | Start-up circuit current after the ramps, 10 samples (own row) | under 1 uA | 1.25 nA | ss_cold sample 4 | `startup` |
-| Tank peak, code 8 (own row) | 2.40 to 2.48 GHz | 2.41 to 2.465 GHz | ss_cold | `lna_gain` |
-| Gain rise from 1.62 to 1.98 V, typical, code 8 (own row) | at most 0.3 dB | 0.312 dB, open | tt | `trim` |
-| Chain DSB noise figure (stretch, an estimate from .noise at frozen LO phases) | at most 12 dB | 8.72 to 9.24 dB | ff_hot | `chain_noise` |
-| Yield, 200 trimmed samples at 1.62 V, -40 and 85 C (stretch) | at least 99% | 200 of 200 (100%), gain 19.61 dB and margin 81.3 mV at worst | seeds 3 and 45 | `make yield` on acd6f1a, before the power-down devices |
+| Tank peak, code 8 (own row) | 2.40 to 2.48 GHz | 2.41 to 2.47 GHz | ff_hot | `lna_gain` |
+| Gain rise from 1.62 to 1.98 V, typical, code 8 (own row) | at most 0.3 dB | 0.345 dB, open | tt | `trim` |
+| Chain DSB noise figure (stretch, an estimate from .noise at frozen LO phases) | at most 12 dB | 9.04 to 9.21 dB | ff_hot | `chain_noise` |
+| Yield, 200 trimmed samples at 1.62 V, -40 and 85 C (stretch) | at least 99% | 200 of 200 (100%), gain 19.61 dB and margin 81.3 mV at worst | seeds 3 and 45 | `make yield` on acd6f1a, before the power-down devices and the Q path |
 
-The trim moves ss_cold to code 13 and ff_hot to code 5, and the samples to codes 7 to 11. The mismatch samples
-are not those of earlier runs, because the power-down devices take their own mismatch draws.
+Image rejection is stated in one convention (see Pins): the chain's own figure at three corners is near 87 dB,
+because the two paths differ only by their LO; the gain ratio is within 0.001 dB of 1 and the phase error within
+0.005 degrees. Over mismatch samples the two paths' res_high_po loads, degeneration and sinks set it: the least is
+42.3 dB, where Q reads 0.05 dB above I. An LO pair off quadrature by 1 degree alone limits it to about 41 dB, which
+the datasheet plots. The trim moves ss_cold to code 15, tt to code 9 and ff_hot to code 4, and the samples to
+codes 7 to 14; ss_cold then sits at the end of the codes' reach, 0.3 dB under typical. The mismatch samples are
+not those of earlier runs, because the Q path's devices take their own mismatch draws.
 
 The planted faults are caught in the same run. With the reference's start-up kick tied to ground the part never
 wakes (`wake_up`, `mode_change`). With the mixer's degeneration resistor drawn with w and l swapped the model's
 chain IIP3 falls under -20 dBm (`model`). With the trim mirror's bit NANDs tied as plain inverters, so that `en`
 no longer clears the bits, the trim mirror's outputs carry 8 to 30 nA after power-down entry (`trim_off_output`,
-`trim_mirror_off`). The model reads 5.4 dB above the two-tone transient at typical, because its third-order
-coefficients come from dc runs, so the transistors' two-tone IIP3 is held to the limit as well.
+`trim_mirror_off`). With the Q mixer's LO pins crossed, a Q path inverted against its LO, the image rejection
+reads negative (`image_rejection`, `chain`). The model reads about 5 dB above the two-tone transient, because its
+third-order coefficients come from dc runs, so the transistors' two-tone IIP3 is held to the limit as well.
 
 The drawn cells pass DRC (the kit's KLayout deck and Magic's rules) and LVS, and each holds one row of its
-own on its extracted netlist at the three corners. The figures of `lna_core` and `mixer_core` come from the run
-of commit 94a454c (the cells are unchanged since), and that of `trim_mirror`, redrawn for power-down, from
-`signoff run signoff/trim_mirror.toml` on its drawing as committed in 79418b1:
+own on its extracted netlist at the three corners, in the same `.ci/run` of commit 684c95d (`lna_core` redrawn
+for the tank of both mixers):
 
 | Cell | Row | Limit | Result | Testbench |
 |---|---|---|---|---|
 | `lna_core` | each input device's current over the replica's, against 12, codes 0, 8 and 15 | within 3% | 2.70% | `lna_core` |
 | `mixer_core` | share of a transconductor's current that the quad steers to its output, LO static | at least 99% | 99.999% | `mixer_core` |
-| `trim_mirror` | output over input current against (19 + code)/5, codes 0, 8 and 15 | within 1% | 0.90% | `trim_mirror` |
+| `trim_mirror` | output over input current against (19 + code)/5, codes 0, 8 and 15 | within 1% | 0.89% | `trim_mirror` |
 
 The datasheet is `doc/datasheet.rst`, and the 200-sample record is `doc/yield.rst`. The open row and the top
-cell not yet drawn are listed in `signoff/pending`. The crossings of the specification's ranges outside the three corners (`make crossings`) and
-the design failures met on the way are in `doc/design_notes.rst`; the review findings and the rows that cover
-them are in `doc/design_review.rst`.
+cell not yet drawn are listed in `signoff/pending`. The crossings of the specification's ranges outside the three
+corners (`make crossings`) and the design failures met on the way are in `doc/design_notes.rst`; the review
+findings and the rows that cover them are in `doc/design_review.rst`.
 
 ## Pins
 
@@ -152,33 +161,34 @@ diode-connected device decays as 1/t and its current never settles:
 | `reference` | vn and the start-up's kick gate at vss, vp at vdd, and a pfet in series at the top of the start-up's pull-up chain, so the pull-ups draw nothing |
 | `trim_mirror` | iin at vdd, and each bit's first gate a NAND with `en`, so every unit gate is held at vdd |
 | `lna` | gate and cascode lines at vss |
-| `mixer_bias` | ibias and lo_bias at vdd, gate_bias at vss, and an nfet that opens the switch replica's leg |
-| `if_buffer` | bias line at vss, and a 40/0.35 um pfet in each follower's drain |
+| `mixer_bias` (one for both mixers) | ibias and lo_bias at vdd, gate_bias at vss, and an nfet that opens the switch replica's leg |
+| `if_buffer` (I and Q) | bias line at vss, and a 40/0.35 um pfet in each follower's drain |
 
 The switch gates go to vdd rather than vss because the idle mixer outputs sit at vdd: with the gates at vss,
 the running LO would put vdd plus its swing from drain to gate. When `enable` rises the start-up finds vn low
 and kicks the reference. The slowest currents to settle are the LNA pair's, through its 31 kohm gate resistors
 against the 7 pF DC-block node, and the mixer transconductors', through the replica that sets their gate line.
 
-The power-down figures come from the same run of commit 0ac7866:
+The power-down figures come from the same run of commit 684c95d:
 
 | Figure | Limit | Result | Worst at | Testbench |
 |---|---|---|---|---|
-| Supply current, enable low, LO and RF tone running (own row) | at most 1 uA | 0.204 uA (0.013 uA at tt) | ff_hot | `power_down` |
+| Supply current, enable low, LO and RF tone running (own row) | at most 1 uA | 0.220 uA (0.024 uA at tt) | ff_hot | `power_down` |
 | Supply current, enable low, LO and tone off (own row) | at most 1 uA | 0.188 uA | ff_hot | `power_down` |
-| Largest voltage across a switch of the quad, drain, gate and source, enable low, LO running (own row) | at most vdd, 1.98 V | 0.32 V | ff_hot | `power_down` |
-| Wake-up, enable rising to every current read within 2%, codes 3, 8 and 15 (own row) | at most 5 us | 1.47 to 2.65 us | ss_cold, code 15 | `mode_change` |
+| Largest voltage across a switch of either quad, drain, gate and source, enable low, LO running (own row) | at most vdd, 1.98 V | 0.32 V (0.66 V at ss_cold, 1.62 V) | ff_hot | `power_down` |
+| Wake-up, enable rising to every current read within 2%, codes 3, 8 and 15 (own row) | at most 5 us | 1.94 to 3.55 us | ss_cold, code 15 | `mode_change` |
 | Supply current after a 10 us supply ramp with enable held low (own row) | at most 1 uA | 0.195 uA | ff_hot | `mode_change` |
-| Restart after a 100 ns power-down pulse (own row) | at most 5 us | 1.28 to 2.29 us | ss_cold, code 15 | `mode_change` |
+| Restart after a 100 ns power-down pulse (own row) | at most 5 us | 1.82 to 3.16 us | ss_cold, code 3 | `mode_change` |
 | Trim mirror outputs 0.4 to 0.5 us after power-down entry, code 15 (own row) | at most 1 nA | 0.12 nA | ff_hot | `trim_mirror_off` |
 | Start-up from enable, reference current over its designed value, 10 samples (own row) | at least 0.95 | 1.000 | ss_cold | `startup` |
-| Start-up circuit current after the wake-up, 10 samples (own row) | under 1 uA | 1.28 nA | ss_cold sample 4 | `startup` |
-| Least Vds - Vdsat, LNA and mixer, LO running after the wake-up, 10 samples (own row) | at least 50 mV | 142.6 mV | ss_cold sample 6 | `startup` |
+| Start-up circuit current after the wake-up, 10 samples (own row) | under 1 uA | 1.25 nA | ss_cold sample 4 | `startup` |
+| Least Vds - Vdsat, LNA and both mixers, LO running after the wake-up, 10 samples (own row) | at least 50 mV | 161.7 mV | ss_cold sample 1 | `startup` |
 
-The wake-up reads the supply current, the reference's core and outputs, each LNA source inductor's current, the
-IF buffer's sinks, the mixer bias mirror and the mixer transconductors' sink voltages, each against an operating
-point with `enable` high at the designed state. The LNA's currents are the last to settle (2.65 us at ss_cold),
-then the mixer transconductors' (2.20 us), and the reference settles in about 0.4 us. The settled values come
+The wake-up reads the supply current, the reference's core and outputs, each LNA source inductor's current, both
+IF buffers' sinks, the mixer bias mirror and both mixers' transconductor sink voltages, each against an operating
+point with `enable` high at the designed state. The mixer transconductors, I and Q alike, are the last to settle
+(3.55 us at ss_cold, code 15, against 2.20 us before the Q mixer joined the shared gate line), then the supply
+current (2.90 us) and the LNA's currents (2.65 us); the reference settles in about 0.4 us. The settled values come
 from the operating point and not from the transient's end, so a part that never starts reads the whole 6 us
 window and fails.
 
@@ -203,17 +213,20 @@ on each configuration in `signoff/` (the chain, and the three drawn cells with t
 make check
 ```
 
-`.ci/run` installs the packages, runs `make check`, and prints `signoff/pending`, its own CPU minutes with those of
-every process it ran (bash's `times`), its wall minutes and each configuration's verdict. The CPU figure is the one
-to hold, because a later machine may have two cores. The chain's own `signoff run` took 117 CPU minutes and 21
-minutes on 8 cores on a clean clone of commit 0ac7866, about 62 of them in the trim testbench (`make check` adds
-the three drawn cells and the unit tests). One extracted chain transient takes about 40 CPU seconds at its 10 ps
-step with every core busy. The corners and limits in `signoff/corners.toml` and `signoff/frontend.limits.toml` are
-copies of the project's lock and are never edited; `signoff lock` compares them, and refreshing them is a
-maintenance step. Three longer runs stay outside CI and record their results: `make trim-table` rewrites the
-procedure's table, `make crossings` reruns the crossings table, and `make yield` runs the 200-sample Monte Carlo at
-1.62 V into `doc/yield.rst`. `make plots` redraws the datasheet's plots in `doc/plots/`; it needs matplotlib
-(`python3 -m pip install matplotlib`), which nothing else uses.
+`.ci/run` installs the packages, runs `make check`, and prints `signoff/pending`, its own CPU minutes with those
+of every process it ran (bash's `times`), its wall minutes and each configuration's verdict. The CPU figure is the
+one to hold, because a later machine may have two cores. The whole `.ci/run` took 135 CPU minutes and 23 minutes
+on 8 cores on a clean clone of commit 684c95d: within the 25 minutes that CI is held to, but over its 110 CPU
+minutes. The Q path's second mixer and buffer add about 13% to every chain transient by the plan's count of device
+instances (not timed separately here). Bringing CI back under 110 CPU minutes is the next piece of work on the
+model and the run time, and is not done here. One extracted chain transient takes about 40 CPU seconds at its 10
+ps step with every core busy (timed before the Q path). The corners and limits in `signoff/corners.toml` and
+`signoff/frontend.limits.toml` are copies of the project's lock and are never edited; `signoff lock` compares
+them, and refreshing them is a maintenance step. Three longer runs stay outside CI and record their results: `make
+trim-table` rewrites the procedure's table, `make crossings` reruns the crossings table, and `make yield` runs the
+200-sample Monte Carlo at 1.62 V into `doc/yield.rst`. `make plots` redraws the datasheet's plots in `doc/plots/`;
+it needs matplotlib (`python3 -m pip install matplotlib`), which nothing else uses. The image-rejection plot takes
+the chain's measured gain ratio and phase error: `python3 scripts/plots.py irr_lo --quadrature G E`.
 
 ## Layout of the repository
 
