@@ -296,6 +296,12 @@ Off current read on the enable edge
    at tt, which was the charge drawn by the rising edge itself. The window now ends where enable passes 5% of
    vdd (0.0098 uA at tt).
 
+Switch stress judged at the wrong corner
+   The row ``off_stress`` was first judged at ff_hot alone, on the reasoning that the highest supply gives the
+   largest voltage across a switch of the quad in power-down. The sign-off run of commit 9d9db64 printed 0.318 V
+   at ff_hot, 0.448 V at tt and 0.656 V at ss_cold (``power_down``, both quads, extracted cores): the slow, cold
+   corner is the worst. The row now judges every corner against vdd; it holds with about 1 V to spare at 1.62 V.
+
 
 Quadrature LO path
 ------------------

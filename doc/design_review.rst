@@ -317,7 +317,7 @@ remaining cells, against the circuits as built, before the power-down was drawn 
      - serious
      - ``lo_bias`` is pulled to vdd in power-down, and the switch replica's leg is opened by an nfet in series
        with its tail resistor, which also saves its current.
-     - ``off_stress`` (``power_down``, ff_hot, LO running)
+     - ``off_stress`` (``power_down``, every corner, LO running)
 
 Quadrature LO path review
 -------------------------

@@ -62,7 +62,7 @@ The locked rows are judged on the I path; the Q path has rows of its own.
 | Image rejection, mid code, three corners (own row) | at least 35 dB | 86.5 dB | tt | `chain` |
 | Image rejection of the trimmed part, corners and 8 samples, 1.62 and 1.98 V by -40 and 85 C (own row) | at least 35 dB | 42.3 dB | sample 1 | `trim` |
 | Trimmed gain spread, corners and samples | at most 2 dB | 0.82 dB (untrimmed 1.96 dB) | | `trim` |
-| Trimmed gain spread, corners alone (own goal) | no wider than untrimmed | 0.82 dB (untrimmed 1.97 dB) | | `trim` |
+| Trimmed gain spread, corners alone (own goal) | no wider than untrimmed | 0.82 dB (untrimmed 1.96 dB) | | `trim` |
 | S11, 2.40 to 2.48 GHz, every code | at most -8 dB | -13.9 dB | ss_cold, code 0 | `s11` |
 | LNA noise figure at 2.44 GHz | at most 6 dB | 3.81 to 3.95 dB | tt | `noise` |
 | LNA noise figure, 85 C, 1.62 and 1.98 V, slow and typical (own row) | at most 6 dB | 4.48 to 5.27 dB | ss_cold, 85 C, 1.62 V | `noise` |
@@ -175,7 +175,7 @@ The power-down figures come from the same run of commit 684c95d:
 |---|---|---|---|---|
 | Supply current, enable low, LO and RF tone running (own row) | at most 1 uA | 0.220 uA (0.024 uA at tt) | ff_hot | `power_down` |
 | Supply current, enable low, LO and tone off (own row) | at most 1 uA | 0.188 uA | ff_hot | `power_down` |
-| Largest voltage across a switch of either quad, drain, gate and source, enable low, LO running (own row) | at most vdd, 1.98 V | 0.32 V (0.66 V at ss_cold, 1.62 V) | ff_hot | `power_down` |
+| Largest voltage across a switch of either quad, drain, gate and source, enable low, LO running (own row) | at most vdd | 0.66 V at 1.62 V (0.45 V at tt, 0.32 V at ff_hot) | ss_cold | `power_down` |
 | Wake-up, enable rising to every current read within 2%, codes 3, 8 and 15 (own row) | at most 5 us | 1.94 to 3.55 us | ss_cold, code 15 | `mode_change` |
 | Supply current after a 10 us supply ramp with enable held low (own row) | at most 1 uA | 0.195 uA | ff_hot | `mode_change` |
 | Restart after a 100 ns power-down pulse (own row) | at most 5 us | 1.82 to 3.16 us | ss_cold, code 3 | `mode_change` |
