@@ -213,20 +213,23 @@ on each configuration in `signoff/` (the chain, and the three drawn cells with t
 make check
 ```
 
-`.ci/run` installs the packages, runs `make check`, and prints `signoff/pending`, its own CPU minutes with those
-of every process it ran (bash's `times`), its wall minutes and each configuration's verdict. The CPU figure is the
-one to hold, because a later machine may have two cores. The whole `.ci/run` took 135 CPU minutes and 23 minutes
-on 8 cores on a clean clone of commit 684c95d: within the 25 minutes that CI is held to, but over its 110 CPU
-minutes. The Q path's second mixer and buffer add about 13% to every chain transient by the plan's count of device
-instances (not timed separately here). Bringing CI back under 110 CPU minutes is the next piece of work on the
-model and the run time, and is not done here. One extracted chain transient takes about 40 CPU seconds at its 10
-ps step with every core busy (timed before the Q path). The corners and limits in `signoff/corners.toml` and
-`signoff/frontend.limits.toml` are copies of the project's lock and are never edited; `signoff lock` compares
-them, and refreshing them is a maintenance step. Three longer runs stay outside CI and record their results: `make
-trim-table` rewrites the procedure's table, `make crossings` reruns the crossings table, and `make yield` runs the
-200-sample Monte Carlo at 1.62 V into `doc/yield.rst`. `make plots` redraws the datasheet's plots in `doc/plots/`;
-it needs matplotlib (`python3 -m pip install matplotlib`), which nothing else uses. The image-rejection plot takes
-the chain's measured gain ratio and phase error: `python3 scripts/plots.py irr_lo --quadrature G E`.
+`.ci/run` installs the packages, runs `make check`, and prints `signoff/pending`, its own CPU minutes with those of
+every process it ran (bash's `times`), its wall minutes and each configuration's verdict. The CPU figure is the one
+to hold, because a later machine may have two cores. Three whole `.ci/run`s of the same circuits on clean clones
+took 135 CPU minutes and 23 minutes (commit 684c95d), 110 CPU minutes and 19 minutes (commit 9d9db64, documents
+changed only) and 92 CPU minutes and 15 minutes (commit 955cf49, one row judged at more corners of a testbench that
+already ran there), on 8 cores. The figure moves that much between runs of the same work (the cause was not
+measured), so the 110 CPU minutes that CI is held to are not met with margin. The Q path's second mixer and buffer
+add about 13% to every chain transient by the plan's count of device instances (not timed separately here). Holding
+CI under 110 CPU minutes with margin is the next piece of work on the model and the run time, and is not done here.
+One extracted chain transient takes about 40 CPU seconds at its 10 ps step with every core busy (timed before the Q
+path). The corners and limits in `signoff/corners.toml` and `signoff/frontend.limits.toml` are copies of the
+project's lock and are never edited; `signoff lock` compares them, and refreshing them is a maintenance step. Three
+longer runs stay outside CI and record their results: `make trim-table` rewrites the procedure's table, `make
+crossings` reruns the crossings table, and `make yield` runs the 200-sample Monte Carlo at 1.62 V into
+`doc/yield.rst`. `make plots` redraws the datasheet's plots in `doc/plots/`; it needs matplotlib (`python3 -m pip
+install matplotlib`), which nothing else uses. The image-rejection plot takes the chain's measured gain ratio and
+phase error: `python3 scripts/plots.py irr_lo --quadrature G E`.
 
 ## Layout of the repository
 
