@@ -24,7 +24,7 @@ check: test signoff
 trim-table: layout
 	$(PYTHON) scripts/make_trim_table.py
 
-# 200 trimmed mismatch samples at 1.62 V on the extracted cores, recorded in doc/yield.rst, outside CI
+# trimmed mismatch samples at 1.62 V (200 typical, 50 slow, 50 fast) on the extracted cores, recorded in doc/yield.rst, outside CI
 yield: layout
 	$(PYTHON) scripts/yield_record.py -j $(YIELD_JOBS)
 

@@ -26,7 +26,7 @@ isteer xdut.xmixer_i.lo_gate_p xdut.xmixer_i.lo_gate_n dc 0
 .control
 * conversion gain from the source emf
 save rf_src_p rf_src_n if_i_p if_i_n xdut.xmixer_i.lo_gate_p xdut.xmixer_i.lo_gate_n
-tran 4p 150n 0 4p
+tran 10p 120n 0 10p
 let emf = v(rf_src_p) - v(rf_src_n)
 let if = v(if_i_p) - v(if_i_n)
 set wr_singlescale
@@ -35,7 +35,7 @@ wrdata chain_noise.txt emf if
 
 * lo swing across the switch gates, over the last 100 ns
 let lo = v(xdut.xmixer_i.lo_gate_p) - v(xdut.xmixer_i.lo_gate_n)
-let late = time >= 50n
+let late = time >= 20n
 let lo_swing = (vecmax(lo * late) - vecmin(lo * late)) / 2
 print lo_swing
 set swing = $&lo_swing

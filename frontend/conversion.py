@@ -6,7 +6,8 @@ from .measure import MeasureError, db20, read_wrdata, tone_amplitude
 
 RF_HZ = 2.40e9
 IF_HZ = 10e6
-WINDOW_S = (50e-9, 150e-9)
+# whole periods of the if (1), rf (240) and lo (241), after 20 ns from the operating point
+WINDOW_S = (20e-9, 120e-9)
 
 
 def conversion_gain(path):

@@ -61,16 +61,35 @@ def failures(figures):
     return reasons
 
 
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def worst(samples, name):
     """(seed, value) of the sample nearest the figure's limit, from {seed: {figure: value}}; None if no sample has it."""
     least, _ = LIMITS[name]
-    found = [(seed, figures[name]) for seed, figures in samples.items()
-             if isinstance(figures.get(name), (int, float)) and math.isfinite(figures[name])]
+    found = [(seed, figures[name]) for seed, figures in samples.items() if _number(figures.get(name))]
     if not found:
         return None
     if least is not None:
         return min(found, key=lambda item: (item[1], item[0]))
     return max(found, key=lambda item: (item[1], -item[0]))
+
+
+def spread(samples, name):
+    """(count, mean, standard deviation, margin to the limit in standard deviations) of one figure.
+
+    Taken over the samples of {seed: {figure: value}} that gave it as a number; None when fewer than two did. The
+    margin is infinite, with the sign of the mean's side of the limit, when every sample gave the same value.
+    """
+    least, most = LIMITS[name]
+    values = np.array([figures[name] for figures in samples.values() if _number(figures.get(name))], float)
+    if len(values) < 2:
+        return None
+    mean, deviation = float(values.mean()), float(values.std(ddof=1))
+    distance = mean - least if least is not None else most - mean
+    margin = distance / deviation if deviation > 0 else math.copysign(math.inf, distance)
+    return len(values), mean, deviation, margin
 
 
 def least_margin_mv(columns, start):

@@ -13,7 +13,7 @@ import numpy as np
 
 from frontend import trim, yield_bench
 from frontend.measure import MeasureError
-from frontend.yield_bench import LIMITS, failures, least_margin_mv, worst
+from frontend.yield_bench import LIMITS, failures, least_margin_mv, spread, worst
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("yield_record", ROOT / "scripts" / "yield_record.py")
@@ -97,6 +97,39 @@ class Worst(unittest.TestCase):
         samples = {1: {}, 2: {"sat_margin_cold_mv": "none"}, 3: {"sat_margin_cold_mv": 120.0}}
         self.assertEqual(worst(samples, "sat_margin_cold_mv"), (3, 120.0))
         self.assertIsNone(worst({1: {}}, "sat_margin_cold_mv"))
+
+
+class Spread(unittest.TestCase):
+
+    def test_known_mean_deviation_and_margin_of_a_floor(self):
+        samples = {1: {"gain_cold_db": 14.5}, 2: {"gain_cold_db": 15.5}, 3: {"gain_cold_db": 15.0}}
+        count, mean, deviation, margin = spread(samples, "gain_cold_db")
+        self.assertEqual(count, 3)
+        self.assertAlmostEqual(mean, 15.0)
+        self.assertAlmostEqual(deviation, 0.5)
+        self.assertAlmostEqual(margin, 2.0)
+
+    def test_margin_of_a_ceiling_counts_down_from_it(self):
+        name = "startup_current_hot_1ms_na"
+        count, mean, deviation, margin = spread({1: {name: 900.0}, 2: {name: 700.0}}, name)
+        self.assertAlmostEqual(mean, 800.0)
+        self.assertAlmostEqual(margin, 200.0 / deviation)
+        self.assertAlmostEqual(spread({1: {name: 700.0}, 2: {name: 900.0}}, name)[3], margin)
+
+    def test_mean_beyond_the_limit_gives_a_negative_margin(self):
+        samples = {1: {"irr_hot_db": 30.0}, 2: {"irr_hot_db": 34.0}}
+        self.assertAlmostEqual(spread(samples, "irr_hot_db")[3], -3.0 / math.sqrt(8))
+
+    def test_no_spread_is_infinite_on_the_mean_side(self):
+        self.assertEqual(spread({1: {"iref_ratio_cold_1ms": 1.0}, 2: {"iref_ratio_cold_1ms": 1.0}}, "iref_ratio_cold_1ms")[3], math.inf)
+        self.assertEqual(spread({1: {"irr_cold_db": 20.0}, 2: {"irr_cold_db": 20.0}}, "irr_cold_db")[3], -math.inf)
+
+    def test_missing_and_garbled_values_are_left_out_and_too_few_give_none(self):
+        samples = {1: {"gain_hot_db": 15.0}, 2: {"gain_hot_db": "none"}, 3: {}, 4: {"gain_hot_db": math.nan},
+                   5: {"gain_hot_db": 17.0}}
+        self.assertEqual(spread(samples, "gain_hot_db")[:2], (2, 16.0))
+        self.assertIsNone(spread({1: {"gain_hot_db": 15.0}, 2: {"gain_hot_db": True}}, "gain_hot_db"))
+        self.assertIsNone(spread({}, "gain_hot_db"))
 
 
 class Margin(unittest.TestCase):
@@ -203,30 +236,53 @@ class SampleLogs(unittest.TestCase):
         self.assertIn("yield bench failed: Timestep too small", results[3][1])
         self.assertIn("no log", results[4][1][0])
 
-    def test_record_counts_and_worsts(self):
+    @staticmethod
+    def record_run(results, printed="Not a sign-off. Schematic of if_buffer, reference; runs in x\n"):
+        started = datetime.datetime(2000, 1, 1, tzinfo=datetime.timezone.utc)
+        return {"results": results, "command": ["signoff", "sim"], "printed": printed, "started": started,
+                "clock": 300.0, "cpu": 600.0}
+
+    def test_collect_reads_the_corner_named(self):
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "spec" / "yield" / "ss_sample_1").mkdir(parents=True)
+            (Path(folder) / "spec" / "yield" / "ss_sample_1" / "command.log").write_text(log_text(GOOD))
+            self.assertEqual(record.collect(folder, 1, "ss")[1][1], [])
+            self.assertIn("no log", record.collect(folder, 1, "tt")[1][1][0])
+
+    def test_record_counts_worsts_and_statistics(self):
         results = {1: (GOOD, []), 2: (GOOD | {"gain_cold_db": 13.0}, ["gain_cold_db = 13, under 14"]), 3: ({}, ["no log"])}
+        slow = {1: (GOOD | {"gain_cold_db": 15.0}, []), 2: (GOOD | {"gain_cold_db": 16.0}, [])}
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "yield.rst"
-            summary = "Not a sign-off. Schematic of if_buffer, reference; runs in x\n"
-            started = datetime.datetime(2000, 1, 1, tzinfo=datetime.timezone.utc)
-            met = record.write_record(results, ["signoff", "sim"], summary, started, 300.0, 600.0, path)
+            met = record.write_record({"tt": self.record_run(results), "ss": self.record_run(slow)}, path)
             text = path.read_text()
         self.assertFalse(met)
         self.assertIn("1 of 3 (33.3%)", text)
         self.assertIn("not judged, short run", text)
-        self.assertIn("     - 13 dB\n     - 2\n", text)
+        self.assertIn("     - 13 dB\n     - 2\n     - 16.4\n", text)
+        # slow: mean 15.5, deviation 0.707, margin 1.5 / 0.707
+        self.assertIn("     - 15 dB\n     - 1\n     - 15.5\n     - 0.707\n     - 2.1\n", text)
+        self.assertIn("2 of 2 (100.0%)", text)
         self.assertIn("named if_buffer and reference as schematic", text)
         self.assertIn("does not stand as the yield record", text)
 
     def test_ninety_nine_percent_of_two_hundred(self):
-        started = datetime.datetime(2000, 1, 1, tzinfo=datetime.timezone.utc)
         for failing, expected in ((2, True), (3, False)):
             results = {seed: (GOOD, ["x"] if seed <= failing else []) for seed in range(1, 201)}
             with self.subTest(failing=failing), tempfile.TemporaryDirectory() as folder:
                 path = Path(folder) / "yield.rst"
-                self.assertEqual(record.write_record(results, ["signoff"], "", started, 1.0, 1.0, path), expected)
+                self.assertEqual(record.write_record({"tt": self.record_run(results, "")}, path), expected)
                 self.assertIn(f"{200 - failing} of 200", path.read_text())
 
+    def test_failures_at_a_process_corner_leave_the_typical_verdict(self):
+        typical = {seed: (GOOD, []) for seed in range(1, 201)}
+        slow = {1: (GOOD, []), 2: (GOOD | {"irr_hot_db": 30.0}, ["irr_hot_db = 30, under 35"])}
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "yield.rst"
+            self.assertTrue(record.write_record({"tt": self.record_run(typical), "ss": self.record_run(slow)}, path))
+            text = path.read_text()
+        self.assertIn("failures listed", text)
+        self.assertIn("irr_hot_db = 30, under 35", text)
 
 if __name__ == "__main__":
     unittest.main()
