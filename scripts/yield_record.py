@@ -145,13 +145,17 @@ def corner_section(corner, run):
     return lines
 
 
-def write_record(runs, path=DOC):
+def source_state():
+    """The commit and the tracked changes that the runs start from, read before they start."""
+    return git("rev-parse", "HEAD") or "unknown (git rev-parse HEAD failed)", git("status", "--porcelain", "--untracked-files=no")
+
+
+def write_record(runs, path=DOC, source=None):
     """doc/yield.rst from {corner: run}, each run holding results, command, printed, started, clock and cpu seconds.
 
     Returns whether the typical run meets the specification's yield.
     """
-    commit = git("rev-parse", "HEAD") or "unknown (git rev-parse HEAD failed)"
-    changed = git("status", "--porcelain", "--untracked-files=no")
+    commit, changed = source or source_state()
     temperatures = " and ".join(f"{temp} C" for temp in TEMPERATURES.values())
     ramps = " and ".join(map(spaced, RAMPS))
     counts = ", ".join(f"{len(run['results'])} at {CORNERS[corner][0]}" for corner, run in runs.items())
@@ -243,6 +247,7 @@ def main(argv=None):
     if not out.resolve().is_relative_to(ROOT / "build") or out.resolve() == ROOT / "build":
         parser.error("--out must be a folder under build/, because it is emptied first")
     runs = {}
+    source = source_state()
     cpu_before = 0.0
     for corner in CORNERS:
         samples = args.samples if corner == "tt" else args.process_samples
@@ -258,7 +263,7 @@ def main(argv=None):
         runs[corner] = {"results": collect(folder, samples, corner), "command": command, "printed": done.stdout,
                         "started": started, "clock": time.monotonic() - begin, "cpu": cpu - cpu_before}
         cpu_before = cpu
-    met = write_record(runs, args.doc)
+    met = write_record(runs, args.doc, source)
     print(args.doc.read_text())
     return 0 if met else 1
 
