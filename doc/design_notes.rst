@@ -368,6 +368,16 @@ Sign-off over 130 CPU minutes
    and saves a fifth of each run. The trim table was made from 8 ps runs. The shift is under a tenth of one
    code's step, so it was not regenerated.
 
+Chain transients settled for 50 ns that they did not need
+   With the Q path in, the trim testbench took 56 of the sign-off's 97 CPU minutes (clean clone of commit
+   15cd463), in nine chain transients of 150 ns for most parts. On the chain's own waveforms of that run, the
+   Fourier window's gain moved by at most 0.001 dB as its start went from 10 to 50 ns after the operating
+   point (``chain``, tt, ss_cold and ff_hot, extracted cores). Every chain transient now runs 120 ns and reads
+   from 20 ns, which saves a fifth of each. The gain at tt read 19.8564 dB against 19.8567 dB. The trim table
+   was not regenerated, because its gains move by under 0.001 dB. The chain noise estimate stepped at 4 ps,
+   and now steps at 10 ps as the other chain transients do, which moved it from 9.191 to 9.169 dB at tt
+   (``chain_noise``, extracted cores) and cuts its run from 80 to 34 CPU seconds.
+
 Settling times read 44 us
    A bare ``>`` in an ngspice control line redirects the output to a file, so a comparison written that way gave
    a wrong value without an error. Comparisons in control code are written ``gt``, ``ge`` and ``le``, and the

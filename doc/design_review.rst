@@ -84,7 +84,8 @@ First review
      - 300 ns chain transients put the trim testbench alone near 33 CPU minutes before mismatch and
        extraction.
      - minor
-     - 150 ns transients with the Fourier window over the last 100 ns.
+     - 120 ns transients with the Fourier window over the last 100 ns, since the gain settles within
+       0.001 dB in 10 ns (design notes, Testbenches).
      - CI run time, printed by ``.ci/run``
    * - 11
      - The tank could not reach its loaded Q without a resistor that the plan did not name.
