@@ -75,6 +75,26 @@ def tone_amplitude(time, value, frequency, start, stop):
     return abs(tone_phasor(time, value, frequency, start, stop))
 
 
+def window_means(time, value, windows):
+    """Mean of the waveform over each (start, stop) window, by the trapezoidal rule on the simulator's own steps."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.ndim != 1 or not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("the waveform is garbled or not finite")
+    means = []
+    for start, stop in windows:
+        if not (stop > start and time[0] <= start + 1e-15 and time[-1] >= stop - 1e-15):
+            raise MeasureError(f"the waveform spans {time[0]:g} to {time[-1]:g} s, not the window {start:g} to {stop:g} s")
+        grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+        samples = np.interp(grid, time, value)
+        means.append(float(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2 / (stop - start)))
+    return np.array(means)
+
+
+def window_phasors(time, value, frequency, windows):
+    """Phasor of one tone over each (start, stop) window; each window must hold whole periods of it."""
+    return np.array([tone_phasor(time, value, frequency, start, stop) for start, stop in windows])
+
+
 def db20(ratio):
     if not ratio > 0:
         raise MeasureError(f"no gain from a ratio of {ratio}")

@@ -90,21 +90,75 @@ def log_quadratic_fit(x, y):
     return lambda value: float(np.polyval(coefficients, math.log(value)))
 
 
-def converted_coefficients(phases):
-    """First- and third-order coefficients that reach the IF, from the mixer frozen at lo phases from 0 to pi.
+# mixer staircase with the lo running
 
-    A memoryless mixer y = a1(phi) x + a3(phi) x^3 passes x to the IF through the first harmonic of each
-    coefficient over the lo period, (1/pi) times the integral of a(phi) cos(phi) over it. The phases from pi to
-    2 pi mirror those from 0 to pi.
+STAIRCASE_STEPS = 9
+
+
+def in_phase(phasors, x):
+    """Signed readings of phasors that share one phase up to their sign, rising with x.
+
+    The reference phase is that of the sum of x P over the steps, so each step's sign comes from its own
+    phasor, and the part in quadrature with the reference is dropped.
     """
-    phases = sorted(phases, key=lambda row: row["phase"])
-    angle = np.array([row["phase"] for row in phases])
-    if len(angle) < 3 or abs(angle[0]) > 1e-9 or abs(angle[-1] - math.pi) > 1e-9 or np.any(np.diff(angle) <= 0):
-        raise ModelError(f"the lo phases {list(angle)} do not run from 0 to pi")
-    coefficients = np.array([taylor_coefficients(row["x"], row["y"]) for row in phases])
-    weighted = coefficients * np.cos(angle)[:, None]
-    integral = np.sum((weighted[1:] + weighted[:-1]) / 2 * np.diff(angle)[:, None], axis=0)
-    return tuple(2 / math.pi * integral)
+    phasors, x = np.asarray(phasors, complex), np.asarray(x, float)
+    reference = np.sum(x * phasors)
+    if phasors.shape != x.shape or not abs(reference) > 0:
+        raise ModelError("the phasors have no common phase")
+    return np.real(phasors * np.conj(reference) / abs(reference))
+
+
+def check_staircase(staircase):
+    """Offsets evenly spaced and symmetric about a zero step, every reading present and finite."""
+    if not isinstance(staircase, dict):
+        raise ModelError("the mixer staircase is missing or garbled")
+    try:
+        offset = np.array(staircase["offset"], float)
+        x = np.array(staircase["x"], float)
+        source = np.array(staircase["source"], float)
+        current = np.array(staircase["current"], float)
+    except (KeyError, TypeError, ValueError):
+        raise ModelError("the mixer staircase is missing or garbled") from None
+    steps = len(offset)
+    if offset.ndim != 1 or x.shape != (steps,) or source.shape != (steps,) or current.shape != (steps, 2):
+        raise ModelError("the mixer staircase's readings differ in length")
+    if steps < STAIRCASE_STEPS or steps % 2 == 0:
+        raise ModelError(f"a staircase of {steps} steps; it needs an odd count of {STAIRCASE_STEPS} or more")
+    if not all(np.all(np.isfinite(values)) for values in (offset, x, source, current)):
+        raise ModelError("the mixer staircase holds a value that is not finite")
+    spacing = np.diff(offset)
+    if not (spacing.min() > 0 and np.ptp(spacing) < 1e-6 * spacing.mean()
+            and abs(offset[steps // 2]) < 1e-6 * spacing.mean() and np.allclose(offset, -offset[::-1], atol=1e-6 * spacing.mean())):
+        raise ModelError(f"the staircase offsets {list(offset)} are not evenly spaced about zero")
+    return offset, x, source, current[:, 0] + 1j * current[:, 1]
+
+
+def staircase_coefficients(staircase):
+    """First- and third-order coefficients of the quad's lo-fundamental current and of the transconductor pair.
+
+    Both are taken against the gate-source voltage about the zero step. The transconductor's own current is
+    read as the differential source voltage, which its resistors make proportional to it.
+    """
+    _, x, source, current = check_staircase(staircase)
+    middle = len(x) // 2
+    x, source, current = x - x[middle], source - source[middle], current - current[middle]
+    return taylor_coefficients(x, in_phase(current, x)), taylor_coefficients(x, source)
+
+
+def mixer_intercept(staircase, feedback):
+    """The mixer's intercept at its gate-source voltage, with the series feedback of its sources.
+
+    The source resistors feed back the transconductor's third-order current and lift its intercept by
+    |1 + T|^(1/2), but the quad's own third-order term arises after them and is not fed back.
+    """
+    (first, third), (pair_first, pair_third) = staircase_coefficients(staircase)
+    if not (feedback > 0 and pair_first != 0 and first != 0):
+        raise ModelError(f"no mixer intercept from a feedback of {feedback} and first orders {first}, {pair_first}")
+    pair = pair_third / pair_first
+    curvature = pair / feedback + third / first - pair
+    if curvature == 0:
+        raise ModelError("the mixer staircase has no third order")
+    return math.sqrt(4 / 3 / abs(curvature))
 
 
 # block results
@@ -113,9 +167,8 @@ SCALARS = {
     "lna": ("code", "current_ma", "gain_db", "pin_error_db", "noise_factor", "emf_gain"),
     "linearity": ("code", "gate_source_gain", "mixer_gate_source_gain", "tank_gain", "lna_feedback", "mixer_feedback"),
     "mixer": ("conversion_gain", "buffer_gain", "if_noise"),
-    "mixer_phases": ("phase",),
 }
-SWEEPS = {"linearity": "lna_sweep", "mixer_phases": None, "buffer_sweep": None}
+SWEEPS = {"linearity": "lna_sweep", "buffer_sweep": None}
 
 
 def number(value):
@@ -147,6 +200,7 @@ def check_blocks(blocks):
                 check_sweep(row.get(SWEEPS[part]) if SWEEPS[part] else row, part)
     if len(blocks["lna"]) < 3:
         raise ModelError("the lna needs three codes or more")
+    check_staircase(blocks.get("mixer_staircase"))
     return blocks
 
 
@@ -199,31 +253,33 @@ class Model:
     def stage_intercepts(self, code):
         """Each stage's intercept amplitude at its own input and its voltage gain to the next one's, at one code.
 
-        The two transconductors are referred to the gate-source voltage of their devices, whose own transfer
-        comes from the swept-bias runs, the mixer's with its quad frozen over an lo period. Their source
-        impedance feeds the third-order current back as well, which lifts the intercept by |1 + T|^(1/2), with T
-        the source voltage over the gate-source voltage at the RF tone. Gains between stages are taken at the RF
-        tone from the pins, then the mixer's conversion gain.
+        The two transconductors are referred to the gate-source voltage of their devices, the lna's from its
+        swept-bias run and the mixer's from its staircase with the lo running. Their source impedance feeds the
+        third-order current back as well, which lifts the intercept by |1 + T|^(1/2), with T the source voltage
+        over the gate-source voltage at the RF tone. Gains between stages are taken at the RF tone from the
+        pins, then the mixer's conversion gain.
         """
         rows = [row for row in self.blocks["linearity"] if row["code"] == code]
         if len(rows) != 1:
             raise ModelError(f"no linearity results at code {code}")
-        row, buffer = rows[0], self.blocks["buffer_sweep"]
-        own = {
-            "lna": intercept_amplitude(*taylor_coefficients(row["lna_sweep"]["x"], row["lna_sweep"]["y"])),
-            "mixer": intercept_amplitude(*converted_coefficients(self.blocks["mixer_phases"])),
-            "buffer": intercept_amplitude(*taylor_coefficients(buffer["x"], buffer["y"])),
-        }
+        row, sweep = rows[0], self.blocks["buffer_sweep"]
+        lna = intercept_amplitude(*taylor_coefficients(row["lna_sweep"]["x"], row["lna_sweep"]["y"]))
+        mixer = mixer_intercept(self.blocks["mixer_staircase"], row["mixer_feedback"])
+        buffer = intercept_amplitude(*taylor_coefficients(sweep["x"], sweep["y"]))
         return [
-            (own["lna"] * math.sqrt(row["lna_feedback"]), row["mixer_gate_source_gain"] / row["gate_source_gain"]),
-            (own["mixer"] * math.sqrt(row["mixer_feedback"]), row["tank_gain"] / row["mixer_gate_source_gain"] * self.mixer_gain),
-            (own["buffer"], self.buffer_gain),
+            (lna * math.sqrt(row["lna_feedback"]), row["mixer_gate_source_gain"] / row["gate_source_gain"]),
+            (mixer, row["tank_gain"] / row["mixer_gate_source_gain"] * self.mixer_gain),
+            (buffer, self.buffer_gain),
         ], row["gate_source_gain"]
 
     def iip3_dbm(self, code=MID_CODE):
         """Chain IIP3 referred to the pins."""
         stages, to_first = self.stage_intercepts(code)
         return dbm(cascade_intercept(stages) / to_first)
+
+    def iip3_available_dbm(self, code=MID_CODE):
+        """Chain IIP3 as available power from the source, less the pin error 20 log|pin/(emf/2)|."""
+        return self.iip3_dbm(code) - self._pin_error_db(self.current_ma(code))
 
     def stage_iip3_dbm(self, code=MID_CODE):
         """Each stage alone, referred to the pins."""

@@ -7,11 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
+from . import two_tone
 from .conversion import IF_HZ, RF_HZ, WINDOW_S
-from .measure import MeasureError, read_wrdata, tone_amplitude
+from .measure import MeasureError, read_wrdata, tone_amplitude, window_means, window_phasors
 from .model import CODES, MID_CODE, Model, ModelError
 from .ngspice_shared import SimulationError
-from .trim_bench import ROOT, Chain
+from .trim_bench import ROOT, TRANSIENT, Chain
 
 PROBES = ROOT / "benches" / "model_probes.inc"
 LO_HZ = 2.41e9
@@ -22,7 +23,6 @@ LINEARITY_GAINS = ("gate_source_gain", "mixer_gate_source_gain", "tank_gain", "l
 # differential swept-bias ranges, in amperes into each stage's input
 SWEEPS = {
     "lna": ("iprobe_lna", 2e-6),
-    "mixer": ("iprobe_mixer", 8e-6),
     "buffer": ("iprobe_buffer", 150e-6),
 }
 SWEEP_POINTS = 41
@@ -30,10 +30,29 @@ SWEEP_POINTS = 41
 # steering current that holds the switch quad at one lo phase, per volt across the lo gates
 STEER_PROBE_A = 10e-6
 FROZEN_PHASES = 8
-LO_PHASES = 16
 
 # tank drive of the mixer-only run, near the tank swing of a -40 dBm tone
 TANK_DRIVE_A = 35e-6
+
+# -40 dBm available a tone, as emf a pin
+TONE_EMF_V = 4.472e-3
+TWO_TONE_TRANSIENT = "tran 10p 250n 0 10p"
+
+# staircase at the i mixer's gates
+# At tt, 17 steps to 0.4 V at the drive (0.18 V gate-source) put a3 within 0.3% of 33 steps under the fit
+# of degree 7, where 13 steps to 0.3 V lose 2%. Through 200 ohms the gate-source voltage settles in 4 lo
+# periods, and a3 read after 4 lies within 0.3% of a3 read after 10, so each step holds 6 periods and the
+# last 2 are read. The lo gate bias moves a3 by under 0.3% over its first 20 ns.
+STAIR_REACH_V = 0.4
+STAIR_STEPS = 17
+STAIR_PERIODS = 6
+STAIR_READ_PERIODS = 2
+STAIR_FIRST_S = 4e-9
+STAIR_RAMP_S = 50e-12
+DRIVE_OHMS = 200
+HOLD_FARADS = 10e-9
+OPEN_OHMS = 1e12
+OPEN_FARADS = 1e-18
 
 GATE_SOURCE = {
     "lna": "v(xdut.xlna.g_p) - v(xdut.xlna.s_p) - v(xdut.xlna.g_n) + v(xdut.xlna.s_n)",
@@ -44,7 +63,24 @@ NODES = {
     "tank": "v(xdut.lna_p) - v(xdut.lna_n)",
     "mixer_out": "v(xdut.mixer_i_p) - v(xdut.mixer_i_n)",
     "if": "v(if_i_p) - v(if_i_n)",
+    "mixer_source": "v(xdut.xmixer_i.s_p) - v(xdut.xmixer_i.s_n)",
 }
+
+
+def staircase():
+    """Offsets of the staircase, the deck line of its source vstair, and each step's read window."""
+    period = 1 / LO_HZ
+    offsets = np.linspace(-STAIR_REACH_V, STAIR_REACH_V, STAIR_STEPS)
+    points, windows = [(0.0, offsets[0])], []
+    end = STAIR_FIRST_S
+    for index, offset in enumerate(offsets):
+        end += STAIR_PERIODS * period
+        windows.append((end - STAIR_READ_PERIODS * period, end))
+        if index + 1 < len(offsets):
+            points += [(end, offset), (end + STAIR_RAMP_S, offsets[index + 1])]
+    pairs = [f"{time:.9e} {offset:.6f}" for time, offset in points]
+    rows = ["+ " + " ".join(pairs[start:start + 5]) for start in range(0, len(pairs), 5)]
+    return offsets, "\n".join(["vstair stair 0 dc 0 pwl(", *rows, "+ )"]), windows
 
 
 def printed(lines, name):
@@ -61,7 +97,8 @@ def printed(lines, name):
 class ModelBench:
 
     def __init__(self, folder, log):
-        self.chain = Chain(folder, log, name="model", extra=[f'.include "{PROBES}"'])
+        self.offsets, stair_source, self.windows = staircase()
+        self.chain = Chain(folder, log, name="model", extra=[f'.include "{PROBES}"', stair_source])
         self.spice = self.chain.spice
         self.folder = folder
         self.vdd = float(os.environ["SIGNOFF_VDD"])
@@ -133,22 +170,40 @@ class ModelBench:
         self.point(MID_CODE)
         return self.sweep("buffer", NODES["mixer_out"], NODES["if"])
 
-    def mixer_sweeps(self, lo_swing, ohms):
-        """The transconductor pair's transfer to the mixer output with the quad frozen at phases of one lo period.
+    def mixer_staircase(self):
+        """The i mixer's gates held at each offset of the staircase with the lo running and the rf input quiet.
 
-        Phases from 0 to pi cover every lo level once; the rest of the period mirrors them.
+        Each step gives the mean gate-source and source voltages and the phasor of the quad's differential
+        output current at the lo, which the hold capacitors take at the outputs' bias.
         """
-        found = []
-        for step in range(LO_PHASES // 2 + 1):
-            phase = 2 * math.pi * step / LO_PHASES
-            self.point(MID_CODE, steer=f"{lo_swing * math.cos(phase) / ohms:.6e}")
-            found.append({"phase": phase, **self.sweep("mixer", GATE_SOURCE["mixer"], NODES["mixer_out"])})
-        self.point(MID_CODE, steer=0)
-        return found
+        self.point(MID_CODE, rf_emf=0, drive_ohms=DRIVE_OHMS, hold_farads=HOLD_FARADS)
+        stop = self.windows[-1][1] + STAIR_RAMP_S
+        found = self.transient(f"tran 10p {stop:.6e} 0 10p", x=GATE_SOURCE["mixer"], source=NODES["mixer_source"],
+                               current="i(vread_p) - i(vread_n)")
+        self.point(MID_CODE, rf_emf=TONE_EMF_V, drive_ohms=OPEN_OHMS, hold_farads=OPEN_FARADS)
+        time = found["time"]
+        current = window_phasors(time, found["current"], LO_HZ, self.windows)
+        return {
+            "offset": list(self.offsets),
+            "x": list(window_means(time, found["x"], self.windows)),
+            "source": list(window_means(time, found["source"], self.windows)),
+            "current": [[phasor.real, phasor.imag] for phasor in current],
+        }
 
-    def transient(self, **columns):
-        self.run("delete all", "save " + " ".join(sorted(set(re.findall(r"v\(([^)]+)\)", " ".join(columns.values()))))))
-        waveform = self.chain.transient(columns)
+    def two_tone_run(self):
+        """Chain IIP3 at mid code from two tones of -40 dBm at 2.395 and 2.400 GHz, at the pins and as available power."""
+        self.point(MID_CODE, tone_emf=TONE_EMF_V)
+        found = self.transient(TWO_TONE_TRANSIENT, source="v(rf_src_p) - v(rf_src_n) + 2 * v(tone_emf)",
+                               rf="v(rf_p) - v(rf_n)", intermediate=NODES["if"])
+        self.point(MID_CODE, tone_emf=0)
+        level = two_tone.measure_columns(found["time"], found["source"], found["rf"], found["intermediate"])
+        return two_tone.worst_iip3(two_tone.level_iip3(level))
+
+    def transient(self, analysis=TRANSIENT, **columns):
+        expressions = " ".join(columns.values())
+        saved = re.findall(r"\bv\(([^)]+)\)", expressions) + [f"{name}#branch" for name in re.findall(r"\bi\(([^)]+)\)", expressions)]
+        self.run("delete all", "save " + " ".join(sorted(set(saved))))
+        waveform = self.chain.transient(columns, analysis)
         found = read_wrdata(waveform)
         waveform.unlink()
         return found
@@ -178,6 +233,7 @@ class ModelBench:
         self.point(MID_CODE, steer=STEER_PROBE_A)
         held = self.values(["lo_held"], "op", "let lo_held = v(xdut.xmixer_i.lo_gate_p) - v(xdut.xmixer_i.lo_gate_n)")
         self.run("destroy all")
+        self.point(MID_CODE, steer=0)
         return held["lo_held"] / STEER_PROBE_A
 
     def frozen_noise(self, lo_swing, ohms):
@@ -203,6 +259,7 @@ class ModelBench:
         chain_gain_db, lo_swing = self.chain_run()
         conversion, buffer = self.mixer_run()
         ohms = self.lo_ohms()
+        two_tone_dbm, two_tone_available_dbm = self.two_tone_run()
         return {
             "corner": os.environ.get("SIGNOFF_CORNER", ""),
             "vdd": self.vdd,
@@ -211,17 +268,24 @@ class ModelBench:
             "linearity": linearity,
             "mixer": {"conversion_gain": conversion, "buffer_gain": buffer, "if_noise": self.frozen_noise(lo_swing, ohms),
                       "lo_swing": lo_swing},
-            "mixer_phases": self.mixer_sweeps(lo_swing, ohms),
+            "mixer_staircase": self.mixer_staircase(),
             "buffer_sweep": self.buffer_sweep(),
-            "chain": {"gain_db": chain_gain_db},
+            "chain": {"gain_db": chain_gain_db, "two_tone_iip3_dbm": two_tone_dbm,
+                      "two_tone_iip3_available_dbm": two_tone_available_dbm},
         }
 
 
-def report(model, chain_gain_db):
-    gain = model.gain_db(MID_CODE)
+def report(model, chain):
+    gain, chain_gain_db = model.gain_db(MID_CODE), chain["gain_db"]
+    available, two_tone_available = model.iip3_available_dbm(), chain["two_tone_iip3_available_dbm"]
     lines = [f"gain_db = {gain:.4f}", f"nf_db = {model.nf_db(MID_CODE):.4f}", f"iip3_dbm = {model.iip3_dbm():.4f}",
              f"chain_gain_db = {chain_gain_db:.4f}", f"gain_error_db = {abs(gain - chain_gain_db):.4f}",
-             f"reading_db = {model.reading_db():.4f}"]
+             f"reading_db = {model.reading_db():.4f}",
+             f"iip3_available_dbm = {available:.4f}",
+             f"two_tone_iip3_dbm = {chain['two_tone_iip3_dbm']:.4f}",
+             f"two_tone_iip3_available_dbm = {two_tone_available:.4f}",
+             f"iip3_error_db = {abs(available - two_tone_available):.4f}",
+             f"iip3_offset_db = {available - two_tone_available:.4f}"]
     for stage, value in zip(("lna", "mixer", "buffer"), model.stage_iip3_dbm()):
         lines.append(f"{stage}_iip3_dbm = {value:.4f}")
     for code in model.linearity_codes():
@@ -240,7 +304,7 @@ def main():
             blocks = ModelBench(folder, log).blocks()
             (folder / "model_blocks.json").write_text(json.dumps(blocks, indent=1) + "\n")
             model = Model(blocks)
-            print("\n".join(report(model, blocks["chain"]["gain_db"])))
+            print("\n".join(report(model, blocks["chain"])))
         except (SimulationError, MeasureError, ModelError, KeyError) as error:
             sys.exit(f"model bench failed: {error}")
 

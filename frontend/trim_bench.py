@@ -58,12 +58,12 @@ class Chain:
         for command in (f"alterparam code={code}", f"alterparam vdd={vdd}", "reset", f"option temp={temp}"):
             self.spice.command(command)
 
-    def transient(self, columns):
-        """One 150 ns chain transient at the present point; {name: expression} written to a wrdata file."""
+    def transient(self, columns, analysis=TRANSIENT):
+        """One chain transient at the present point, 150 ns unless told; {name: expression} written to a wrdata file."""
         self.runs += 1
         waveform = self.folder / f"{self.name}_{self.runs}.txt"
         lets = [f"let {name} = {expression}" for name, expression in columns.items()]
-        for command in (TRANSIENT, *lets, f"wrdata {waveform} {' '.join(columns)}", "destroy all"):
+        for command in (analysis, *lets, f"wrdata {waveform} {' '.join(columns)}", "destroy all"):
             self.spice.command(command)
         return waveform
 

@@ -34,18 +34,22 @@ def intercept_amplitude(near_pin, far_pin, near_out, product_out):
 
 
 def measure_level(path):
-    """Tone and product amplitudes of one two-tone run, in volts peak, by Fourier over the window."""
+    """Tone and product amplitudes of one two-tone run written by the bench, see measure_columns."""
     columns = read_wrdata(path)
     if list(columns) != ["time", "source", "rf", "if"]:
         raise MeasureError(f"{path} should hold time, source, rf and if, not {list(columns)}")
-    time = columns["time"]
+    return measure_columns(*columns.values())
+
+
+def measure_columns(time, source, rf, intermediate):
+    """Tone and product amplitudes of one two-tone run, in volts peak, by Fourier over the window."""
     level = {}
     for tone, (rf_hz, if_hz) in TONES.items():
-        level[f"source_{tone}"] = tone_amplitude(time, columns["source"], rf_hz, *WINDOW_S)
-        level[f"pin_{tone}"] = tone_amplitude(time, columns["rf"], rf_hz, *WINDOW_S)
-        level[f"if_{tone}"] = tone_amplitude(time, columns["if"], if_hz, *WINDOW_S)
+        level[f"source_{tone}"] = tone_amplitude(time, source, rf_hz, *WINDOW_S)
+        level[f"pin_{tone}"] = tone_amplitude(time, rf, rf_hz, *WINDOW_S)
+        level[f"if_{tone}"] = tone_amplitude(time, intermediate, if_hz, *WINDOW_S)
     for name, (_, _, if_hz) in PRODUCTS.items():
-        level[f"im3_{name}"] = tone_amplitude(time, columns["if"], if_hz, *WINDOW_S)
+        level[f"im3_{name}"] = tone_amplitude(time, intermediate, if_hz, *WINDOW_S)
     return level
 
 
@@ -60,6 +64,13 @@ def level_iip3(level):
         source = intercept_amplitude(level[f"source_{near}"] / 2, level[f"source_{far}"] / 2, near_out, product)
         result[name] = (amplitude_dbm(pins), amplitude_dbm(source))
     return result
+
+
+def worst_iip3(iip3):
+    """The lower of the two products' intercepts, at the pins and as available power, from level_iip3."""
+    if not iip3:
+        raise MeasureError("no intercepts")
+    return min(pins for pins, _ in iip3.values()), min(source for _, source in iip3.values())
 
 
 def im3_slope(low, high):
@@ -103,14 +114,15 @@ def report(folder):
             lines += [f"iip3_{product}_dbm_{name} = {pins:.3f}", f"iip3_{product}_available_dbm_{name} = {source:.3f}"]
 
     gain_change = [20 * math.log10((high[f"if_{t}"] / high[f"pin_{t}"]) / (low[f"if_{t}"] / low[f"pin_{t}"])) for t in TONES]
+    (pins, available), (high_pins, _) = worst_iip3(iip3["low"]), worst_iip3(iip3["high"])
     lines += [
         f"gain_change_db = {max(gain_change, key=abs):.4f}",
         f"im3_slope_20mhz = {slopes['20mhz']:.4f}",
         f"im3_slope_5mhz = {slopes['5mhz']:.4f}",
         f"im3_slope = {worst_slope(slopes):.4f}",
-        f"iip3_dbm = {min(pins for pins, _ in iip3['low'].values()):.3f}",
-        f"iip3_high_level_dbm = {min(pins for pins, _ in iip3['high'].values()):.3f}",
-        f"iip3_available_dbm = {min(source for _, source in iip3['low'].values()):.3f}",
+        f"iip3_dbm = {pins:.3f}",
+        f"iip3_high_level_dbm = {high_pins:.3f}",
+        f"iip3_available_dbm = {available:.3f}",
     ]
     return lines
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from frontend.conversion import conversion_gain
-from frontend.measure import MeasureError, noise_figure_db, read_wrdata, tone_amplitude
+from frontend.measure import MeasureError, noise_figure_db, read_wrdata, tone_amplitude, window_means, window_phasors
 
 CASES = Path(__file__).parent / "cases"
 
@@ -46,6 +46,42 @@ class ToneAmplitude(unittest.TestCase):
         wave[500] = np.nan
         with self.assertRaises(MeasureError):
             tone_amplitude(time, wave, 10e6, 50e-9, 150e-9)
+
+
+class Windows(unittest.TestCase):
+
+    LO = 2.41e9
+
+    def staircase(self, levels, phase=0.6):
+        """Steps of 6 lo periods, each an lo tone of its own signed amplitude on a level of twice that."""
+        period = 1 / self.LO
+        time = uneven_time(len(levels) * 6 * period, 4e-12, seed=4)
+        step = np.minimum((time // (6 * period)).astype(int), len(levels) - 1)
+        amplitude = np.array(levels)[step]
+        value = amplitude * np.cos(2 * math.pi * self.LO * time + phase) + 2 * amplitude
+        windows = [((6 * index + 3) * period, (6 * index + 5) * period) for index in range(len(levels))]
+        return time, value, windows
+
+    def test_mean_of_each_step(self):
+        time, value, windows = self.staircase([-0.3, 0.0, 0.1, 0.4])
+        np.testing.assert_allclose(window_means(time, value, windows), [-0.6, 0.0, 0.2, 0.8], atol=2e-4)
+
+    def test_mean_of_a_ramp_is_its_midpoint(self):
+        time = uneven_time(10e-9, 4e-12, seed=5)
+        self.assertAlmostEqual(window_means(time, 3 * time / 1e-9, [(2e-9, 4e-9)])[0], 9.0, places=9)
+
+    def test_phasor_of_each_step_keeps_its_sign(self):
+        time, value, windows = self.staircase([-0.3, 0.0, 0.1, 0.4])
+        expected = np.array([-0.3, 0.0, 0.1, 0.4]) * np.exp(0.6j)
+        np.testing.assert_allclose(window_phasors(time, value, self.LO, windows), expected, atol=2e-3)
+
+    def test_window_outside_the_run_fails(self):
+        time, value, windows = self.staircase([-0.3, 0.0, 0.1, 0.4])
+        late = [(windows[-1][0], windows[-1][1] + 1e-9)]
+        with self.assertRaises(MeasureError):
+            window_means(time, value, late)
+        with self.assertRaises(MeasureError):
+            window_phasors(time, value, self.LO, late)
 
 
 class ConversionGain(unittest.TestCase):

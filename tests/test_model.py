@@ -17,20 +17,24 @@ def odd_stage(first, third, reach):
     return {"x": list(x), "y": list(first * x + 0.1 * first * x ** 2 / reach + third * x ** 3)}
 
 
-def hard_switched(first, third, reach, steps=8):
-    """The mixer at lo phases 0 to pi, its output sign following the lo."""
-    rows = []
-    for step in range(steps + 1):
-        phase = math.pi * step / steps
-        sign = np.sign(round(math.cos(phase), 12))
-        rows.append({"phase": phase, **odd_stage(sign * first, sign * third, reach)})
-    return rows
+def staircase(first, third, pair_third=None, steps=17, phase=1.9):
+    """The mixer's staircase: the quad's current at the lo for a cubic in the gate-source voltage x.
+
+    The pair's own current, read at its sources, has pair_third over the same first order (the quad's
+    cubic by default). Each step carries a second and fifth order, a share of the offset lost to the
+    sources, and an lo feedthrough that is there at zero offset.
+    """
+    offset = np.linspace(-0.4, 0.4, steps)
+    x = 0.41 * offset + 0.002 * offset ** 2
+    curve = first * x + 0.2 * first * x ** 2 + third * x ** 3 + 0.3 * third * x ** 5
+    pair = 600 * (x + (third if pair_third is None else pair_third) / first * x ** 3 + 0.1 * x ** 2)
+    current = curve * np.exp(1j * phase) + 2e-6 * np.exp(0.4j)
+    return {"offset": list(offset), "x": list(x), "source": list(pair), "current": [[value.real, value.imag] for value in current]}
 
 
 def blocks():
     found = copy.deepcopy(CASE)
     found["linearity"][0]["lna_sweep"] = odd_stage(2e-3, -0.1, 0.1)
-    found["mixer_phases"] = hard_switched(3.0, -0.5, 0.3)
     found["buffer_sweep"] = odd_stage(0.5, -0.01, 0.5)
     return found
 
@@ -80,22 +84,6 @@ class Nonlinearity(unittest.TestCase):
         self.assertAlmostEqual(model.dbm(44.72e-3), -20.0, places=3)
         self.assertAlmostEqual(model.dbm(2 * 44.72e-3), -20.0 + 6.0206, places=3)
 
-    def test_hard_switching_keeps_the_ratio(self):
-        first, third = model.converted_coefficients(hard_switched(3.0, -0.5, 0.3))
-        self.assertAlmostEqual(first / third, 3.0 / -0.5, places=6)
-        self.assertAlmostEqual(first, 4 / math.pi * 3.0, delta=0.02 * 3.0)
-
-    def test_soft_switching_weighs_by_the_lo(self):
-        # a1 = 2 cos(phi) passes 2 in full, and a3 = cos(phi)^3 passes 3/4 of itself
-        rows = []
-        for step in range(9):
-            phase = math.pi * step / 8
-            x = np.linspace(-0.2, 0.2, 41)
-            rows.append({"phase": phase, "x": list(x), "y": list(2 * math.cos(phase) * x + math.cos(phase) ** 3 * x ** 3)})
-        first, third = model.converted_coefficients(rows)
-        self.assertAlmostEqual(first, 2.0, places=6)
-        self.assertAlmostEqual(third, 0.75, delta=0.01)
-
     def test_bad_sweeps_fail(self):
         x = np.linspace(0.0, 0.3, 41)
         cases = {"one side of bias": (x, x), "too short": (x[:5] - 0.1, x[:5]), "shapes": (x - 0.1, x[:-1]),
@@ -105,6 +93,77 @@ class Nonlinearity(unittest.TestCase):
                 model.taylor_coefficients(sweep_x, sweep_y)
         with self.assertRaises(model.ModelError):
             model.intercept_amplitude(1.0, 0.0)
+
+
+class Staircase(unittest.TestCase):
+
+    def test_in_phase_signs_each_step(self):
+        phasors = np.array([-2, -1, 0, 1, 2]) * 3 * np.exp(0.5j) + 0.01j * np.exp(0.5j)
+        readings = model.in_phase(phasors, [-0.2, -0.1, 0.0, 0.1, 0.2])
+        np.testing.assert_allclose(readings, [-6, -3, 0, 3, 6], atol=1e-12)
+
+    def test_in_phase_rises_with_x(self):
+        phasors = np.array([-2, -1, 0, 1, 2]) * np.exp(2.5j)
+        np.testing.assert_allclose(model.in_phase(phasors, [0.2, 0.1, 0.0, -0.1, -0.2]), [2, 1, 0, -1, -2], atol=1e-12)
+
+    def test_in_phase_without_a_phase_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.in_phase(np.zeros(5), [-0.2, -0.1, 0.0, 0.1, 0.2])
+
+    def test_known_cubic_recovered(self):
+        (first, third), (pair_first, pair_third) = model.staircase_coefficients(staircase(2.3e-3, -4e-3))
+        self.assertAlmostEqual(first, 2.3e-3, delta=1e-9)
+        self.assertAlmostEqual(third, -4e-3, delta=2e-5)
+        self.assertAlmostEqual(pair_third / pair_first, -4e-3 / 2.3e-3, delta=0.01)
+
+    def test_sign_of_the_lo_does_not_matter(self):
+        # an lo half a period later turns every phasor round; the ratio and so the intercept stay
+        (first, third), _ = model.staircase_coefficients(staircase(2.3e-3, -4e-3, phase=1.9 + math.pi))
+        self.assertAlmostEqual(third / first, -4e-3 / 2.3e-3, delta=0.01)
+
+    def test_quad_linear_keeps_the_whole_feedback(self):
+        # the pair alone is nonlinear, so the intercept is sqrt(4/3 |a1/a3|) (1 + T)^(1/2)
+        found = model.mixer_intercept(staircase(2.3e-3, -4e-3), 2.5)
+        self.assertAlmostEqual(found, math.sqrt(4 / 3 * 2.3 / 4) * math.sqrt(2.5), delta=1e-3)
+
+    def test_quad_third_order_is_not_fed_back(self):
+        # pair -4 / 2.3 per V^2 over 2.5, and the quad's +2.5 / 2.3 per V^2 of its own in full
+        found = model.mixer_intercept(staircase(2.3e-3, -1.5e-3, pair_third=-4e-3), 2.5)
+        self.assertAlmostEqual(found, math.sqrt(4 / 3 / abs(-4 / 2.3 / 2.5 + 2.5 / 2.3)), delta=2e-3)
+
+    def test_missing_step_fails(self):
+        for index in (0, 3, 8, 16):
+            found = staircase(2.3e-3, -4e-3)
+            for name in found:
+                del found[name][index]
+            with self.subTest(index), self.assertRaises(model.ModelError):
+                model.staircase_coefficients(found)
+
+    def test_two_missing_steps_fail(self):
+        found = staircase(2.3e-3, -4e-3)
+        for name in found:
+            del found[name][12]
+            del found[name][3]
+        with self.assertRaises(model.ModelError):
+            model.staircase_coefficients(found)
+
+    def test_missing_or_garbled_staircase_fails(self):
+        good = staircase(2.3e-3, -4e-3)
+        cases = {
+            "none": None,
+            "not a table": [1, 2, 3],
+            "no source": {name: values for name, values in good.items() if name != "source"},
+            "text": {**good, "x": ["0.1 V"] * 17},
+            "not finite": {**good, "x": good["x"][:8] + [float("nan")] + good["x"][9:]},
+            "short reading": {**good, "current": good["current"][:-1]},
+            "current not complex": {**good, "current": [row[0] for row in good["current"]]},
+            "too few steps": staircase(2.3e-3, -4e-3, steps=7),
+            "not about zero": {**good, "offset": list(np.array(good["offset"]) + 0.01)},
+            "backwards": {name: values[::-1] for name, values in good.items()},
+        }
+        for why, found in cases.items():
+            with self.subTest(why), self.assertRaises(model.ModelError):
+                model.staircase_coefficients(found)
 
 
 class Model(unittest.TestCase):
@@ -128,13 +187,17 @@ class Model(unittest.TestCase):
         self.assertAlmostEqual(model.Model(blocks()).nf_db(8), 10 * math.log10(2.0 + referred / 25), places=6)
 
     def test_iip3_cascade(self):
-        # own intercepts lifted by the square root of 1 + T: 2 for the lna, 1.5 for the mixer
+        # own intercepts lifted by the square root of 1 + T: 2 for the lna, 1.5 for the mixer, whose quad is linear
         lna = math.sqrt(4 / 3 * 2e-3 / 0.1) * 2
         mixer = math.sqrt(4 / 3 * 3.0 / 0.5) * 1.5
         buffer = math.sqrt(4 / 3 * 0.5 / 0.01)
         # gate-source 2 per pin volt, mixer gate-source 9, tank 10, then the mixer's 1.0
         expected = 1 / math.sqrt((2 / lna) ** 2 + (9 / mixer) ** 2 + (10 / buffer) ** 2)
         self.assertAlmostEqual(model.Model(blocks()).iip3_dbm(), model.dbm(expected), places=4)
+
+    def test_available_iip3_removes_the_pin_error(self):
+        found = model.Model(blocks())
+        self.assertAlmostEqual(found.iip3_dbm() - found.iip3_available_dbm(), 0.1, places=6)
 
     def test_missing_or_garbled_blocks_fail(self):
         def without(path):
@@ -159,8 +222,9 @@ class Model(unittest.TestCase):
             "no mixer": without(["mixer"]),
             "no conversion gain": without(["mixer", "conversion_gain"]),
             "no buffer sweep": without(["buffer_sweep"]),
-            "no mixer phases": without(["mixer_phases"]),
-            "phases short of pi": garbled(["mixer_phases"], hard_switched(3.0, -0.5, 0.3)[:-1]),
+            "no mixer staircase": without(["mixer_staircase"]),
+            "staircase short of a step": garbled(["mixer_staircase", "offset"], CASE["mixer_staircase"]["offset"][:-1]),
+            "staircase without its currents": without(["mixer_staircase", "current"]),
             "no lna sweep": without(["linearity", 0, "lna_sweep"]),
             "text gain": garbled(["mixer", "buffer_gain"], "0.5 V"),
             "nan noise factor": garbled(["lna", 1, "noise_factor"], float("nan")),

@@ -9,7 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from frontend.measure import MeasureError
-from frontend.two_tone import amplitude_dbm, im3_slope, intercept_amplitude, level_iip3, measure_level, report, worst_slope
+from frontend.measure import read_wrdata
+from frontend.two_tone import amplitude_dbm, im3_slope, intercept_amplitude, level_iip3, measure_columns, measure_level, report, \
+    worst_iip3, worst_slope
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -108,6 +110,10 @@ class SyntheticRuns(unittest.TestCase):
                 self.assertAlmostEqual(float(figures["im3_slope"]), 3.0, delta=0.02)
                 self.assertAlmostEqual(float(figures["gain_change_db"]), 0.0, delta=0.02)
 
+    def test_columns_read_as_the_file(self):
+        path = write_level(self.path / "level.txt", 10e-3, 8.0, cubic_products(10e-3, 8.0, 72e-3), cubic_products(10e-3, 8.0, 90e-3))
+        self.assertEqual(measure_columns(*read_wrdata(path).values()), measure_level(path))
+
     def test_missing_file_fails(self):
         self.write_pair(72e-3, 72e-3)
         (self.path / "two_tone_high.txt").unlink()
@@ -135,6 +141,17 @@ class SyntheticRuns(unittest.TestCase):
                                    env={**os.environ, "SIGNOFF_DIR": self.folder.name})
         self.assertNotEqual(completed.returncode, 0)
         self.assertIn("missing", completed.stderr)
+
+
+class Worst(unittest.TestCase):
+
+    def test_lower_of_each_in_both_orders(self):
+        self.assertEqual(worst_iip3({"20mhz": (-17.0, -16.2), "5mhz": (-17.4, -16.0)}), (-17.4, -16.2))
+        self.assertEqual(worst_iip3({"20mhz": (-17.4, -16.0), "5mhz": (-17.0, -16.2)}), (-17.4, -16.2))
+
+    def test_none_fail(self):
+        with self.assertRaises(MeasureError):
+            worst_iip3({})
 
 
 class Slope(unittest.TestCase):
