@@ -2,11 +2,12 @@
 * Each is zero, open or negligible until a run sets it. A current source between the two halves of a
 * differential node moves their difference and leaves their mean, so one swept source shifts a stage's input
 * around its own bias.
-.param steer=0 tank_drive=0 tone_emf=0 drive_ohms=1e12 hold_farads=1e-18
+.param steer=0 tank_drive=0 tank_tone=0 tone_emf=0 drive_ohms=1e12 hold_farads=1e-18
 iprobe_lna xdut.xlna.g_p xdut.xlna.g_n dc 0
 iprobe_buffer xdut.mixer_i_p xdut.mixer_i_n dc 0
 isteer xdut.xmixer_i.lo_gate_p xdut.xmixer_i.lo_gate_n dc {steer}
 idrive_tank xdut.lna_p xdut.lna_n dc 0 sin(0 {tank_drive} 2.40g 0 0 0)
+idrive_tank_tone xdut.lna_p xdut.lna_n dc 0 sin(0 {tank_tone} 2.395g 0 0 0)
 
 * second tone at 2.395 GHz for the two-tone run
 * A current of emf/50 into each pin adds that emf in series with the pin's 50 ohm source, so the chain's own

@@ -166,7 +166,7 @@ def mixer_intercept(staircase, feedback):
 SCALARS = {
     "lna": ("code", "current_ma", "gain_db", "pin_error_db", "noise_factor", "emf_gain"),
     "linearity": ("code", "gate_source_gain", "mixer_gate_source_gain", "tank_gain", "lna_feedback", "mixer_feedback"),
-    "mixer": ("conversion_gain", "buffer_gain", "if_noise"),
+    "mixer": ("conversion_gain", "buffer_gain", "if_noise", "tank_intercept"),
 }
 SWEEPS = {"linearity": "lna_sweep", "buffer_sweep": None}
 
@@ -253,24 +253,29 @@ class Model:
     def stage_intercepts(self, code):
         """Each stage's intercept amplitude at its own input and its voltage gain to the next one's, at one code.
 
-        The two transconductors are referred to the gate-source voltage of their devices, the lna's from its
-        swept-bias run and the mixer's from its staircase with the lo running. Their source impedance feeds the
-        third-order current back as well, which lifts the intercept by |1 + T|^(1/2), with T the source voltage
-        over the gate-source voltage at the RF tone. Gains between stages are taken at the RF tone from the
-        pins, then the mixer's conversion gain.
+        The lna's transconductor is referred to its gate-source voltage from its swept-bias run. Its source
+        impedance feeds the third-order current back as well, which lifts the intercept by |1 + T|^(1/2), with
+        T the source voltage over the gate-source voltage at the RF tone. The mixer is taken at the tank from
+        its own two-tone transient, because its third order at the RF differs from the one at dc that its
+        staircase reads. Gains between stages are taken at the RF tone from the pins, then the mixer's
+        conversion gain.
         """
         rows = [row for row in self.blocks["linearity"] if row["code"] == code]
         if len(rows) != 1:
             raise ModelError(f"no linearity results at code {code}")
         row, sweep = rows[0], self.blocks["buffer_sweep"]
         lna = intercept_amplitude(*taylor_coefficients(row["lna_sweep"]["x"], row["lna_sweep"]["y"]))
-        mixer = mixer_intercept(self.blocks["mixer_staircase"], row["mixer_feedback"])
         buffer = intercept_amplitude(*taylor_coefficients(sweep["x"], sweep["y"]))
         return [
-            (lna * math.sqrt(row["lna_feedback"]), row["mixer_gate_source_gain"] / row["gate_source_gain"]),
-            (mixer, row["tank_gain"] / row["mixer_gate_source_gain"] * self.mixer_gain),
+            (lna * math.sqrt(row["lna_feedback"]), row["tank_gain"] / row["gate_source_gain"]),
+            (self.blocks["mixer"]["tank_intercept"], self.mixer_gain),
             (buffer, self.buffer_gain),
         ], row["gate_source_gain"]
+
+    def staircase_iip3_dbm(self, code=MID_CODE):
+        """The mixer alone from its staircase at dc, referred to the pins."""
+        row = [row for row in self.blocks["linearity"] if row["code"] == code][0]
+        return dbm(mixer_intercept(self.blocks["mixer_staircase"], row["mixer_feedback"]) / row["mixer_gate_source_gain"])
 
     def iip3_dbm(self, code=MID_CODE):
         """Chain IIP3 referred to the pins."""

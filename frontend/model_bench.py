@@ -190,6 +190,14 @@ class ModelBench:
             "current": [[phasor.real, phasor.imag] for phasor in current],
         }
 
+    def mixer_two_tone(self):
+        """Intercept amplitude at the tank of the mixer driven alone there by two tones, the LNA's input quiet."""
+        self.point(MID_CODE, rf_emf=0, tank_drive=TANK_DRIVE_A, tank_tone=TANK_DRIVE_A)
+        found = self.transient(TWO_TONE_TRANSIENT, tank=NODES["tank"], mixer_out=NODES["mixer_out"])
+        self.point(MID_CODE, rf_emf=TONE_EMF_V, tank_drive=0, tank_tone=0)
+        level = two_tone.measure_columns(found["time"], found["tank"], found["tank"], found["mixer_out"])
+        return min(two_tone.level_intercepts(level).values())
+
     def two_tone_run(self):
         """Chain IIP3 at mid code from two tones of -40 dBm at 2.395 and 2.400 GHz, at the pins and as available power."""
         self.point(MID_CODE, tone_emf=TONE_EMF_V)
@@ -267,7 +275,7 @@ class ModelBench:
             "lna": lna,
             "linearity": linearity,
             "mixer": {"conversion_gain": conversion, "buffer_gain": buffer, "if_noise": self.frozen_noise(lo_swing, ohms),
-                      "lo_swing": lo_swing},
+                      "lo_swing": lo_swing, "tank_intercept": self.mixer_two_tone()},
             "mixer_staircase": self.mixer_staircase(),
             "buffer_sweep": self.buffer_sweep(),
             "chain": {"gain_db": chain_gain_db, "two_tone_iip3_dbm": two_tone_dbm,
@@ -288,6 +296,7 @@ def report(model, chain):
              f"iip3_offset_db = {available - two_tone_available:.4f}"]
     for stage, value in zip(("lna", "mixer", "buffer"), model.stage_iip3_dbm()):
         lines.append(f"{stage}_iip3_dbm = {value:.4f}")
+    lines.append(f"mixer_staircase_iip3_dbm = {model.staircase_iip3_dbm():.4f}")
     for code in model.linearity_codes():
         lines.append(f"iip3_code_{code}_dbm = {model.iip3_dbm(code):.4f}")
     for code in CODES:

@@ -53,17 +53,17 @@ def measure_columns(time, source, rf, intermediate):
     return level
 
 
+def level_intercepts(level, at="pin"):
+    """Intercept amplitude of each product, referred to the tones at the run's pins or its source."""
+    return {name: intercept_amplitude(level[f"{at}_{near}"], level[f"{at}_{far}"], level[f"if_{near}"], level[f"im3_{name}"])
+            for name, (near, far, _) in PRODUCTS.items()}
+
+
 def level_iip3(level):
     """IIP3 in dBm from each product, at the pins and as available power from the source."""
-    result = {}
-    for name, (near, far, _) in PRODUCTS.items():
-        product = level[f"im3_{name}"]
-        near_out = level[f"if_{near}"]
-        pins = intercept_amplitude(level[f"pin_{near}"], level[f"pin_{far}"], near_out, product)
-        # a matched pair of pins would see half the source's emf
-        source = intercept_amplitude(level[f"source_{near}"] / 2, level[f"source_{far}"] / 2, near_out, product)
-        result[name] = (amplitude_dbm(pins), amplitude_dbm(source))
-    return result
+    pins, sources = level_intercepts(level, "pin"), level_intercepts(level, "source")
+    # a matched pair of pins would see half the source's emf
+    return {name: (amplitude_dbm(pins[name]), amplitude_dbm(sources[name] / 2)) for name in PRODUCTS}
 
 
 def worst_iip3(iip3):

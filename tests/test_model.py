@@ -187,13 +187,17 @@ class Model(unittest.TestCase):
         self.assertAlmostEqual(model.Model(blocks()).nf_db(8), 10 * math.log10(2.0 + referred / 25), places=6)
 
     def test_iip3_cascade(self):
-        # own intercepts lifted by the square root of 1 + T: 2 for the lna, 1.5 for the mixer, whose quad is linear
+        # the lna's own intercept lifted by the square root of 1 + T = 4, the mixer's 3 V at the tank
         lna = math.sqrt(4 / 3 * 2e-3 / 0.1) * 2
-        mixer = math.sqrt(4 / 3 * 3.0 / 0.5) * 1.5
         buffer = math.sqrt(4 / 3 * 0.5 / 0.01)
-        # gate-source 2 per pin volt, mixer gate-source 9, tank 10, then the mixer's 1.0
-        expected = 1 / math.sqrt((2 / lna) ** 2 + (9 / mixer) ** 2 + (10 / buffer) ** 2)
+        # gate-source 2 per pin volt, tank 10, then the mixer's 1.0
+        expected = 1 / math.sqrt((2 / lna) ** 2 + (10 / 3.0) ** 2 + (10 / buffer) ** 2)
         self.assertAlmostEqual(model.Model(blocks()).iip3_dbm(), model.dbm(expected), places=4)
+
+    def test_staircase_figure_of_the_mixer(self):
+        # sqrt(4/3 x 3/0.5) lifted by 1.5 with the quad linear, over 9 gate-source volts a pin volt
+        expected = math.sqrt(4 / 3 * 3.0 / 0.5) * 1.5 / 9
+        self.assertAlmostEqual(model.Model(blocks()).staircase_iip3_dbm(), model.dbm(expected), places=4)
 
     def test_available_iip3_removes_the_pin_error(self):
         found = model.Model(blocks())
@@ -221,6 +225,7 @@ class Model(unittest.TestCase):
         cases = {
             "no mixer": without(["mixer"]),
             "no conversion gain": without(["mixer", "conversion_gain"]),
+            "no tank intercept": without(["mixer", "tank_intercept"]),
             "no buffer sweep": without(["buffer_sweep"]),
             "no mixer staircase": without(["mixer_staircase"]),
             "staircase short of a step": garbled(["mixer_staircase", "offset"], CASE["mixer_staircase"]["offset"][:-1]),

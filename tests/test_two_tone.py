@@ -10,7 +10,7 @@ import numpy as np
 
 from frontend.measure import MeasureError
 from frontend.measure import read_wrdata
-from frontend.two_tone import amplitude_dbm, im3_slope, intercept_amplitude, level_iip3, measure_columns, measure_level, report, \
+from frontend.two_tone import amplitude_dbm, im3_slope, intercept_amplitude, level_iip3, level_intercepts, measure_columns, measure_level, report, \
     worst_iip3, worst_slope
 
 CASES = Path(__file__).parent / "cases"
@@ -62,6 +62,13 @@ class Intercept(unittest.TestCase):
     def test_near_tone_counts_twice_through_the_gain(self):
         # product of 1 mV out, near tone 4 mV in with gain 10, far tone 1 mV in
         self.assertAlmostEqual(intercept_amplitude(4e-3, 1e-3, 40e-3, 1e-3), math.sqrt(4e-3 * 1e-3 * 40))
+
+    def test_each_product_at_its_own_input(self):
+        # tank tones of 40 mV, IF tones of 28 mV, products of 56 and 28 uV
+        level = {"pin_a": 40e-3, "pin_b": 40e-3, "if_a": 28e-3, "if_b": 28e-3, "im3_20mhz": 56e-6, "im3_5mhz": 28e-6}
+        found = level_intercepts(level)
+        self.assertAlmostEqual(found["20mhz"], 40e-3 * math.sqrt(500), places=9)
+        self.assertAlmostEqual(found["5mhz"], 40e-3 * math.sqrt(1000), places=9)
 
     def test_garbled_amplitudes_fail(self):
         for values in ((0.0, 1e-3, 1e-2, 1e-4), (1e-3, 1e-3, 1e-2, 0.0), (1e-3, math.inf, 1e-2, 1e-4), (1e-3, 1e-3, -1e-2, 1e-4)):
