@@ -357,6 +357,63 @@ Model IIP3 above the two-tone transient
    model keeps the specification's method and reads 5.4 dB high at typical, so the row ``iip3_two_tone``
    holds the transistors to the same -20 dBm at every corner.
 
+Mixer intercept from dc runs, 3.9 to 6.4 dB above the transient
+   With its mixer taken from the frozen-phase dc sweeps, the model put the chain at -11.75, -12.97 and -10.46 dBm
+   at tt, ss_cold and ff_hot (``model``, commit 15cd463, extracted cores), 5.75, 3.90 and 6.44 dB above the
+   two-tone transient at the pins. A staircase with the LO running did not close the gap. The I mixer's gates
+   were driven through 200 ohms from the bias line plus and minus half of 17 offsets up to 0.4 V, the outputs
+   were held at their bias by 10 nF, and the LO-fundamental current of the quad was read over the last 2 of the 6
+   LO periods of each step. At tt this gave an own intercept of 0.88 V at the gate-source voltage, above the
+   frozen sweeps' 0.50 V, because the quad's third order opposes that of the transconductor pair. The source
+   resistors feed back only the pair's part, which the same steps read at the sources, so the mixer referred to
+   its gate-source voltage is 0.96 V. Two tones at 10 and 15 MHz on the same gates, read at the LO's sidebands,
+   give 0.92 V, and two tones at 2.395 and 2.400 GHz give 0.37 V. The mixer's third order at the RF is therefore
+   about 8 dB above its third order at dc, and with the staircase the model read 7.0, 6.3 and 13.2 dB high
+   (commit e5a8aec). 50 fF from each tail to ground lifts the RF figure to 0.48 V, while 25 fF between the tails
+   lifts it only to 0.38 V, so the difference is carried by the tails' common mode at twice the RF, which no dc
+   run sees (scratch runs of the model bench's circuit, tt, extracted cores).
+
+   The mixer's intercept is now taken at the tank from a two-tone transient of the mixer alone. Two current
+   tones of 35 uA at 2.395 and 2.400 GHz drive the tank with the LNA's input quiet, and the products are read at
+   the mixer output from 50 to 250 ns. The figure holds the tank's own products too, which alone put the tank
+   at 2.1 V (-10 dBm at the pins) at tt. The LNA and the IF buffer keep their swept-bias runs, and the
+   staircase's figure is still printed as ``mixer_staircase_iip3_dbm``. The model bench also runs the chain's
+   two-tone transient at -40 dBm a tone, and the row ``model_iip3_error`` holds the two within 1.5 dB as
+   available power. The model now reads slightly low (``signoff sim signoff/frontend.toml model --corner
+   tt,ss_cold,ff_hot``, commit 17ef96b, extracted cores):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Model, pins (dBm)
+        - Model, available (dBm)
+        - Two-tone, pins (dBm)
+        - Two-tone, available (dBm)
+        - Error (dB)
+      * - tt
+        - -17.97
+        - -17.09
+        - -17.49
+        - -16.62
+        - 0.47
+      * - ss_cold
+        - -17.67
+        - -16.80
+        - -16.87
+        - -16.01
+        - 0.79
+      * - ff_hot
+        - -17.20
+        - -16.42
+        - -16.90
+        - -16.12
+        - 0.30
+
+   The model's own chain figure at code 15 is -18.45 dBm at tt and -17.61 dBm at ff_hot. The model bench takes
+   196 CPU seconds at tt in place of 128, while the ``two_tone`` testbench, which no row reads now, is left to
+   be run by hand.
+
 Testbenches
 -----------
 
