@@ -9,7 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from frontend.measure import MeasureError
-from frontend.two_tone import amplitude_dbm, im3_slope, intercept_amplitude, level_iip3, measure_level, report, worst_slope
+from frontend.measure import read_wrdata
+from frontend.two_tone import amplitude_dbm, im3_slope, intercept_amplitude, level_iip3, level_intercepts, measure_columns, measure_level, report, \
+    worst_iip3, worst_slope
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -61,6 +63,13 @@ class Intercept(unittest.TestCase):
         # product of 1 mV out, near tone 4 mV in with gain 10, far tone 1 mV in
         self.assertAlmostEqual(intercept_amplitude(4e-3, 1e-3, 40e-3, 1e-3), math.sqrt(4e-3 * 1e-3 * 40))
 
+    def test_each_product_at_its_own_input(self):
+        # tank tones of 40 mV, IF tones of 28 mV, products of 56 and 28 uV
+        level = {"pin_a": 40e-3, "pin_b": 40e-3, "if_a": 28e-3, "if_b": 28e-3, "im3_20mhz": 56e-6, "im3_5mhz": 28e-6}
+        found = level_intercepts(level)
+        self.assertAlmostEqual(found["20mhz"], 40e-3 * math.sqrt(500), places=9)
+        self.assertAlmostEqual(found["5mhz"], 40e-3 * math.sqrt(1000), places=9)
+
     def test_garbled_amplitudes_fail(self):
         for values in ((0.0, 1e-3, 1e-2, 1e-4), (1e-3, 1e-3, 1e-2, 0.0), (1e-3, math.inf, 1e-2, 1e-4), (1e-3, 1e-3, -1e-2, 1e-4)):
             with self.subTest(values), self.assertRaises(MeasureError):
@@ -108,6 +117,10 @@ class SyntheticRuns(unittest.TestCase):
                 self.assertAlmostEqual(float(figures["im3_slope"]), 3.0, delta=0.02)
                 self.assertAlmostEqual(float(figures["gain_change_db"]), 0.0, delta=0.02)
 
+    def test_columns_read_as_the_file(self):
+        path = write_level(self.path / "level.txt", 10e-3, 8.0, cubic_products(10e-3, 8.0, 72e-3), cubic_products(10e-3, 8.0, 90e-3))
+        self.assertEqual(measure_columns(*read_wrdata(path).values()), measure_level(path))
+
     def test_missing_file_fails(self):
         self.write_pair(72e-3, 72e-3)
         (self.path / "two_tone_high.txt").unlink()
@@ -135,6 +148,17 @@ class SyntheticRuns(unittest.TestCase):
                                    env={**os.environ, "SIGNOFF_DIR": self.folder.name})
         self.assertNotEqual(completed.returncode, 0)
         self.assertIn("missing", completed.stderr)
+
+
+class Worst(unittest.TestCase):
+
+    def test_lower_of_each_in_both_orders(self):
+        self.assertEqual(worst_iip3({"20mhz": (-17.0, -16.2), "5mhz": (-17.4, -16.0)}), (-17.4, -16.2))
+        self.assertEqual(worst_iip3({"20mhz": (-17.4, -16.0), "5mhz": (-17.0, -16.2)}), (-17.4, -16.2))
+
+    def test_none_fail(self):
+        with self.assertRaises(MeasureError):
+            worst_iip3({})
 
 
 class Slope(unittest.TestCase):
