@@ -355,7 +355,7 @@ Model IIP3 above the two-tone transient
    Doubling the LO raised the transient's figure to -15.0 dBm, so incomplete switching is part of the gap.
    The rest is taken to be charge on the quad, source and tail nodes at 2.4 GHz, which no dc run sees. The
    model keeps the specification's method and reads 5.4 dB high at typical, so the row ``iip3_two_tone``
-   holds the transistors to the same -20 dBm at every corner.
+   holds the transistors to the same -20 dBm at every corner. The next note replaces this model's mixer.
 
 Mixer intercept from dc runs, 3.9 to 6.4 dB above the transient
    With its mixer taken from the frozen-phase dc sweeps, the model put the chain at -11.75, -12.97 and -10.46 dBm
@@ -377,7 +377,9 @@ Mixer intercept from dc runs, 3.9 to 6.4 dB above the transient
    tones of 35 uA at 2.395 and 2.400 GHz drive the tank with the LNA's input quiet, and the products are read at
    the mixer output from 50 to 250 ns. The figure holds the tank's own products too, which alone put the tank
    at 2.1 V (-10 dBm at the pins) at tt. The LNA and the IF buffer keep their swept-bias runs, and the
-   staircase's figure is still printed as ``mixer_staircase_iip3_dbm``. The model bench also runs the chain's
+   staircase's figure is still printed as ``mixer_staircase_iip3_dbm``. For the mixer stage this departs from
+   the specification's third-order coefficients from swept-bias benches, because no swept-bias run reaches the
+   tails at twice the RF. The model bench also runs the chain's
    two-tone transient at -40 dBm a tone, and the row ``model_iip3_error`` holds the two within 1.5 dB as
    available power. The model now reads slightly low (``signoff sim signoff/frontend.toml model --corner
    tt,ss_cold,ff_hot``, commit 17ef96b, extracted cores):

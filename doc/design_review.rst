@@ -224,9 +224,12 @@ These cases were run against the model once it was built, on the extracted cores
        incomplete switching and the charge on its nodes at 2.4 GHz. A model figure 5.4 dB high could pass a
        chain whose transistors miss -20 dBm.
      - serious
-     - The model keeps the specification's method, and a row of the project's own holds the transistors' two-tone
-       IIP3 to the same limit at every corner.
-     - ``iip3_two_tone`` (``two_tone`` at the three corners), ``iip3`` and ``iip3_top_code`` (``model``)
+     - The model takes the mixer's intercept at the tank from a two-tone transient of the mixer alone, since a
+       staircase at its gates with the LO running still read 6 to 13 dB high (the tails' products at twice the
+       RF reach no dc run). The model bench runs the chain's two-tone transient as well, and a row holds the two
+       within 1.5 dB.
+     - ``model_iip3_error`` and ``iip3_two_tone`` (``model`` at the three corners), ``iip3`` and
+       ``iip3_top_code`` (``model``)
    * - 22
      - The chain's double-sideband noise estimate froze the quad by setting the LO sources' dc level, which
        never reaches the AC-coupled switch gates, so all eight phases ran at the crossing and the estimate read
