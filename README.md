@@ -95,8 +95,14 @@ wakes (`wake_up`, `mode_change`). With the mixer's degeneration resistor drawn w
 chain IIP3 falls under -20 dBm (`model`). With the trim mirror's bit NANDs tied as plain inverters, so that `en`
 no longer clears the bits, the trim mirror's outputs carry 8 to 30 nA after power-down entry (`trim_off_output`,
 `trim_mirror_off`). With the Q mixer's LO pins crossed, a Q path inverted against its LO, the image rejection
-reads negative (`image_rejection`, `chain`). The model reads about 5 dB above the two-tone transient, because its
-third-order coefficients come from dc runs, so the transistors' two-tone IIP3 is held to the limit as well.
+reads negative (`image_rejection`, `chain`).
+
+The model takes the LNA's and the IF buffer's third-order coefficients from swept-bias runs, and the mixer's
+intercept at the tank from a two-tone transient of the mixer alone. A staircase at the mixer's gates with the LO
+running, the swept-bias method, read the mixer 6 to 13 dB too linear, because its third order at the RF comes
+largely from the tails' products at twice the RF, which no dc run reaches (design notes, Model). The model bench
+runs the chain's own two-tone transient as well, and the model agrees with it within 0.8 dB at every corner, as
+available power at the pins.
 
 The drawn cells pass DRC (the kit's KLayout deck and Magic's rules) and LVS, and each holds one row of its
 own on its extracted netlist at the three corners, in the same `.ci/run` of commit 684c95d (`lna_core` redrawn
