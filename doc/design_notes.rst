@@ -412,7 +412,9 @@ Mixer intercept from dc runs, 3.9 to 6.4 dB above the transient
         - -16.12
         - 0.30
 
-   The model's own chain figure at code 15 is -18.45 dBm at tt and -17.61 dBm at ff_hot. The model bench takes
+   The model's gains against code moved by at most 0.0001 dB, because the mixer's conversion gain still comes
+   from its own transient, so the trim table was not regenerated. The model's own chain figure at code 15 is
+   -18.45 dBm at tt and -17.61 dBm at ff_hot. The model bench takes
    196 CPU seconds at tt in place of 128, while the ``two_tone`` testbench, which no row reads now, is left to
    be run by hand.
 

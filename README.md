@@ -114,7 +114,7 @@ for the tank of both mixers):
 | `mixer_core` | share of a transconductor's current that the quad steers to its output, LO static | at least 99% | 99.999% | `mixer_core` |
 | `trim_mirror` | output over input current against (19 + code)/5, codes 0, 8 and 15 | within 1% | 0.89% | `trim_mirror` |
 
-The datasheet is `doc/datasheet.rst`, and the 200-sample record is `doc/yield.rst`. The open row and the top
+The datasheet is `doc/datasheet.rst`, and the yield record is `doc/yield.rst`. The open row and the top
 cell not yet drawn are listed in `signoff/pending`. The crossings of the specification's ranges outside the three
 corners (`make crossings`) and the design failures met on the way are in `doc/design_notes.rst`; the review
 findings and the rows that cover them are in `doc/design_review.rst`.
@@ -232,8 +232,8 @@ One extracted chain transient takes about 40 CPU seconds at its 10 ps step with 
 path). The corners and limits in `signoff/corners.toml` and `signoff/frontend.limits.toml` are copies of the
 project's lock and are never edited; `signoff lock` compares them, and refreshing them is a maintenance step. Three
 longer runs stay outside CI and record their results: `make trim-table` rewrites the procedure's table, `make
-crossings` reruns the crossings table, and `make yield` runs the 200-sample Monte Carlo at 1.62 V into
-`doc/yield.rst`. `make plots` redraws the datasheet's plots in `doc/plots/`; it needs matplotlib (`python3 -m pip
+crossings` reruns the crossings table, and `make yield` runs the 200-sample Monte Carlo at 1.62 V, with 50
+samples each at slow and fast process, into `doc/yield.rst`. `make plots` redraws the datasheet's plots in `doc/plots/`; it needs matplotlib (`python3 -m pip
 install matplotlib`), which nothing else uses. The image-rejection plot takes the chain's measured gain ratio and
 phase error: `python3 scripts/plots.py irr_lo --quadrature G E`.
 
@@ -246,7 +246,7 @@ phase error: `python3 scripts/plots.py irr_lo --quadrature G E`.
 | `layout/` | `draw.py`, the klayout.db script that draws the three cells into `build/gds`, and `picture.py` for `doc/layout.png` |
 | `crossings/` | the crossing corners and the configurations that `scripts/crossings.py` runs outside CI |
 | `frontend/` | measurements, the numpy model and its testbench, the trim procedure and its testbench, the yield testbench |
-| `yield/` | the configuration of the 200-sample yield run, outside CI |
+| `yield/` | the configuration of the yield run (200 typical, 50 slow and 50 fast samples), outside CI |
 | `signoff/` | the sign-off configurations (the chain and the three drawn cells), the locked limits and corners, and `pending` |
 | `tests/` | unit tests, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes with the crossings table, the yield record, the layout picture and the datasheet's plots |
