@@ -80,7 +80,7 @@ The locked rows are judged on the I path; the Q path has rows of its own.
 | Tank peak, code 8 (own row) | 2.40 to 2.48 GHz | 2.41 to 2.47 GHz | ff_hot | `lna_gain` |
 | Gain rise from 1.62 to 1.98 V, typical, code 8 (own row) | at most 0.3 dB | 0.345 dB, open | tt | `trim` |
 | Chain DSB noise figure (stretch, an estimate from .noise at frozen LO phases) | at most 12 dB | 9.04 to 9.21 dB | ff_hot | `chain_noise` |
-| Yield, 200 trimmed samples at 1.62 V, -40 and 85 C (stretch) | at least 99% | 200 of 200 (100%), gain 19.61 dB and margin 81.3 mV at worst | seeds 3 and 45 | `make yield` on acd6f1a, before the power-down devices and the Q path |
+| Yield at 1.62 V, -40 and 85 C, trimmed, both paths, 200 typical samples (stretch; 50 slow and 50 fast samples beside) | at least 99% | 200 of 200 (50 of 50 slow, 50 of 50 fast); gain 18.92 dB, image rejection 42.3 dB and margin 99.8 mV at worst | slow seed 42, typical seed 1, fast seed 28 | `make yield` on 5c868e1 |
 
 Image rejection is stated in one convention (see Pins): the chain's own figure at three corners is near 87 dB,
 because the two paths differ only by their LO; the gain ratio is within 0.001 dB of 1 and the phase error within
@@ -89,6 +89,13 @@ because the two paths differ only by their LO; the gain ratio is within 0.001 dB
 the datasheet plots. The trim moves ss_cold to code 15, tt to code 9 and ff_hot to code 4, and the samples to
 codes 7 to 14; ss_cold then sits at the end of the codes' reach, 0.3 dB under typical. The mismatch samples are
 not those of earlier runs, because the Q path's devices take their own mismatch draws.
+
+The yield run trims 200 mismatch samples of the typical process and 50 each of the slow and fast process, and
+judges them at 1.62 V, -40 and 85 C (`doc/yield.rst`, `make yield` on commit 5c868e1). Every sample passes. The
+gains lie at least 27 standard deviations above 14 dB, and the margins about 7 above 50 mV. The image rejection
+is the figure nearest its limit, 3.0 standard deviations above 35 dB at its mean of 52.6 dB (typical, -40 C),
+because it rests on the mismatch between the two paths alone. Its distribution is skewed towards high values, so
+the least of the 300 samples, 42.3 dB, says more than the count of standard deviations.
 
 The planted faults are caught in the same run. With the reference's start-up kick tied to ground the part never
 wakes (`wake_up`, `mode_change`). With the mixer's degeneration resistor drawn with w and l swapped the model's
