@@ -39,7 +39,7 @@ let bias_line = v(bias)
 let cascode_line = v(cascode)
 print input_p_ua ratio_p ratio_n mid_p replica_mid bias_line cascode_line
 let ratio_error_pct = abs(error_p_pct)
-if abs(error_n_pct) > ratio_error_pct
+if abs(error_n_pct) gt ratio_error_pct
   let ratio_error_pct = abs(error_n_pct)
 end
 print ratio_error_pct

@@ -74,7 +74,7 @@ let gm_n_ua = $gm_n_ua
 print gm_p_ua gm_n_ua share_pp share_pn share_np share_nn
 let steering_pct = share_pp
 foreach share share_pn share_np share_nn
-  if $share < steering_pct
+  if $share lt steering_pct
     let steering_pct = $share
   end
 end

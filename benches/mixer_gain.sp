@@ -42,7 +42,7 @@ save vdd_mixer in_p in_n if_p if_n mix_p mix_n vsupply_mixer#branch vsupply_buff
 
 op
 let rl_drop_mv = 1e3 * (vdd_mixer - mix_p)
-if (vdd_mixer - mix_n) > (vdd_mixer - mix_p)
+if (vdd_mixer - mix_n) gt (vdd_mixer - mix_p)
   let rl_drop_mv = 1e3 * (vdd_mixer - mix_n)
 end
 let mixer_current_ma = -1e3 * vsupply_mixer#branch

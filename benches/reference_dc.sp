@@ -125,7 +125,7 @@ print iref_ratio_1ms
 * start-up branch after either ramp
 let startup_end = startup[last]
 let startup_current_ua = 1e6*startup_end
-if $startup_10us > startup_end
+if $startup_10us gt startup_end
   let startup_current_ua = 1e6*$startup_10us
 end
 print startup_current_ua

@@ -32,7 +32,7 @@ let error_low_pct = $error_low
 
 print error_low_pct error_high_pct
 let ratio_error_pct = abs(error_low_pct)
-if abs(error_high_pct) > ratio_error_pct
+if abs(error_high_pct) gt ratio_error_pct
   let ratio_error_pct = abs(error_high_pct)
 end
 print ratio_error_pct

@@ -37,7 +37,7 @@ let off_high_na = 1e9 * (fixed_high + switched_high)
 let off_low_na = $off_low
 print off_low_na off_high_na
 let off_current_na = off_low_na
-if off_high_na > off_current_na
+if off_high_na gt off_current_na
   let off_current_na = off_high_na
 end
 print off_current_na

@@ -312,7 +312,9 @@ remaining cells, against the circuits as built, before the power-down was drawn 
        into the 10 kohm IF loads at fast, 85 C, 1.98 V, because the followers' gates sit at vdd on the mixer's
        idle loads.
      - serious
-     - Each drain switch is a 10/0.35 um pfet, sized for its leakage first. Its drop is about 0.1 V in receive.
+     - Each drain switch is a 40/0.35 um pfet, sized for its leakage first and then widened for the supply term:
+       at L = 0.35 um no width from 10 to 40 um leaks what the off current shows, and 40 um against 10 um took
+       back 0.015 dB of the supply term that the switch's drop cost (design notes, IF buffer drain switch).
      - ``off_current`` (``power_down``, ff_hot)
    * - 32
      - With ``lo_bias`` pulled to vss and the LO running at 1.98 V, each switch gate swings about 0 +- 0.28 V
