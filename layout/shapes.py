@@ -11,6 +11,7 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "poly_res": (66, 13),
     "licon": (66, 44),
     "li1": (67, 20),
     "mcon": (67, 44),
@@ -23,6 +24,7 @@ LAYERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
+    "rpm": (86, 20),
     "lvtn": (125, 44),
 }
 
@@ -223,19 +225,22 @@ def tap_ring(sheet, x1, y1, x2, y2, kind):
         tap_strip(sheet, a, b, c, d, select)
 
 
-def tap_strip(sheet, x1, y1, x2, y2, select):
-    """Tap strip 0.29 um across with its contacts, horizontal or vertical."""
+def tap_strip(sheet, x1, y1, x2, y2, select, metal=True):
+    """Tap strip 0.29 um across with its contacts, horizontal or vertical; li1 only without metal."""
     sheet.box("tap", x1, y1, x2, y2)
     implant(sheet, select, x1, y1, x2, y2)
-    sheet.box("met1", x1, y1, x2, y2)
+    if metal:
+        sheet.box("met1", x1, y1, x2, y2)
     if x2 - x1 > y2 - y1:
         sheet.box("li1", x1, y1 + 60, x2, y2 - 60)
         cuts(sheet, "licon", x1 + 400, y1 + 60, x2 - 400, y2 - 60, 170, 170)
-        cuts(sheet, "mcon", x1 + 400, y1 + 60, x2 - 400, y2 - 60, 170, 190)
+        if metal:
+            cuts(sheet, "mcon", x1 + 400, y1 + 60, x2 - 400, y2 - 60, 170, 190)
     else:
         sheet.box("li1", x1 + 60, y1, x2 - 60, y2)
         cuts(sheet, "licon", x1 + 60, y1 + 400, x2 - 60, y2 - 400, 170, 170)
-        cuts(sheet, "mcon", x1 + 60, y1 + 400, x2 - 60, y2 - 400, 170, 190)
+        if metal:
+            cuts(sheet, "mcon", x1 + 60, y1 + 400, x2 - 60, y2 - 400, 170, 190)
 
 
 def alternate(outer, inner, gate_net, count):
