@@ -5,7 +5,7 @@
 * LVT cascodes hold the nfet drains still. Without them the drains followed vdd, and channel-length modulation
 * raised every output 4.5 to 11% from 1.62 to 1.98 V. A pfet cascode does not fit, since xm4 alone takes 1.3 V at ss_cold.
 xm1 tail1 vn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ moderate inversion at 10 uA (gm/id near 18), long for matching
-xmc1 vn vcas tail1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt and wide for a low vgs, holds tail1 at 0.17 to 0.21 V
+xmc1 vn vcas tail1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt and wide for a low vgs, holds tail1 at 0.17 to 0.22 V
 xm2a tail2 vn rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ four units of xm1, k = 4
 xm2b tail2 vn rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2c tail2 vn rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -13,8 +13,20 @@ xm2d tail2 vn rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=
 xmc2 vp vcas tail2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 1.5 times xmc1 lifts tail2 over the rs drop and leaves xmc2 its margin under vp at -40 C
 xm3 vcas vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide for a low vsg at 1.62 V, long for matching
 xm4 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xr rs vss vss sky130_fd_pr__res_high_po w=1.41 l=23 $ 5.6 kohm, 10 uA at typical
-xrcas vcas vn vss sky130_fd_pr__res_high_po w=1.41 l=40 $ 1.75 times xr, cascode line 75 to 115 mV above vn, the most where vdsat is largest (fast, hot)
+* Both resistors are chains of one 1.41 x 4.85 um unit, drawn straight, side by side and alike. Each res_high_po
+* instance carries its own head resistance, so only a chain of equal units keeps xrcas over xr at 7/4 = 1.75 exactly,
+* heads included, and simulates as drawn.
+xr1 rs rs_1 vss sky130_fd_pr__res_high_po w=1.41 l=4.85 $ 4 units, 5.5 kohm, 10 uA at typical
+xr2 rs_1 rs_2 vss sky130_fd_pr__res_high_po w=1.41 l=4.85
+xr3 rs_2 rs_3 vss sky130_fd_pr__res_high_po w=1.41 l=4.85
+xr4 rs_3 vss vss sky130_fd_pr__res_high_po w=1.41 l=4.85
+xrcas1 vcas vcas_1 vss sky130_fd_pr__res_high_po w=1.41 l=4.85 $ 7 units, cascode line 78 to 118 mV above vn, the most where vdsat is largest (fast, hot)
+xrcas2 vcas_1 vcas_2 vss sky130_fd_pr__res_high_po w=1.41 l=4.85
+xrcas3 vcas_2 vcas_3 vss sky130_fd_pr__res_high_po w=1.41 l=4.85
+xrcas4 vcas_3 vcas_4 vss sky130_fd_pr__res_high_po w=1.41 l=4.85
+xrcas5 vcas_4 vcas_5 vss sky130_fd_pr__res_high_po w=1.41 l=4.85
+xrcas6 vcas_5 vcas_6 vss sky130_fd_pr__res_high_po w=1.41 l=4.85
+xrcas7 vcas_6 vn vss sky130_fd_pr__res_high_po w=1.41 l=4.85
 
 * start-up
 * While vn is low the pull-up lifts the kick gate and the kick pulls vp down. Once the core runs,
