@@ -4,9 +4,10 @@ import sys
 
 import lna_core
 import mixer_core
+import reference
 import trim_mirror
 
-CELLS = (trim_mirror, mixer_core, lna_core)
+CELLS = (trim_mirror, mixer_core, lna_core, reference)
 
 
 def main():
