@@ -220,6 +220,41 @@ Supply term of 0.3 dB after the reference was mended
    With the power-down devices in and the chain transients at 10 ps the term is 0.312 dB (``trim``, tt, whole
    ``signoff run`` of commit 0ac7866), 0.002 dB of it from the IF buffer's drain switches.
 
+Resistors split into units
+   Each res_high_po instance carries its own head resistance, and netgen merges series pieces by their length
+   alone, so xr and xrcas could not be drawn as pieces of the whole 23 and 40 um resistors (design review,
+   finding 37). They are chains of 4 and 7 units of 1.41 x 4.85 um, which holds xrcas over xr at 1.75 with the
+   heads included, where the whole resistors gave 1.70. A unit of 4.95 um ran the outputs 2% low (9.81 uA at
+   tt, ``reference``, schematic). The cascode line moved from 76 to 115 mV above vn to 78 to 118 mV
+   (``reference``, extracted), and the rise of every output from 1.62 to 1.98 V did not change. Outputs at each
+   corner's own supply, ib_trim / ib_mixer / ib_buffer in uA (``reference``, with the real loads):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Whole resistors, schematic
+        - Unit chains, schematic
+        - Unit chains, extracted
+      * - tt, 1.8 V
+        - 10.009 / 20.024 / 20.026
+        - 9.999 / 20.004 / 20.007
+        - 9.998 / 20.002 / 20.005
+      * - ss_cold, 1.62 V
+        - 7.239 / 14.484 / 14.502
+        - 7.215 / 14.435 / 14.452
+        - 7.214 / 14.432 / 14.451
+      * - ff_hot, 1.98 V
+        - 13.663 / 27.335 / 27.318
+        - 13.663 / 27.333 / 27.318
+        - 13.663 / 27.333 / 27.317
+
+Reference row against a reference without cascodes
+   The reference's own row takes the largest change of its three outputs from 1.62 to 1.98 V, each into its
+   real load, and reads 0.70, 0.78 and 0.69% at tt, ss_cold and ff_hot (``reference``, extracted). With the four
+   cascodes shorted in a scratch copy of the schematic it read 8.2, 11.0 and 6.7%, so the 1.5% limit fails a
+   reference that has lost its cascodes at every corner.
+
 Trim procedure
 --------------
 
@@ -542,6 +577,17 @@ Tank series resistance by hand
    ohms for 2.4 um at tt from the kit's model), fed from both ends, gives about 3.5 ohms. With contacts and
    metal, about 7.3 ohms in series with 220 fF, a Q near 40, costs about 0.45 dB of gain on a 630 ohm tank that
    no simulation shows.
+
+Reference tail4 in two pieces
+   Each mixer output unit fed its own finger of xmc4, and nothing joined the two drains, so LVS found tail4 as
+   two nets and xmc4 as two devices. A met2 line over the unit row joins the two drains.
+
+Reference devices beyond 15 um of a tap
+   Magic's latch-up rules (LU.2 and LU.3) flagged the upper unit row and the cascode row in the middle of the
+   cell, more than 15 um from the ring, and the middle of the 32 um pfet row. Substrate strips run across the
+   cell above the unit row and above the cascode row, the lower one in li1 alone because the tails cross it in
+   met1, and a well tap stands between xm3 and xm4 in a gap widened to 1.59 um, so the two see mirrored
+   surroundings.
 
 LNA gain across the band
 ------------------------
