@@ -2,11 +2,12 @@
 """Draws every leaf cell with klayout.db into build/gds, one file a cell beside this one."""
 import sys
 
+import if_buffer
 import lna_core
 import mixer_core
 import trim_mirror
 
-CELLS = (trim_mirror, mixer_core, lna_core)
+CELLS = (trim_mirror, mixer_core, lna_core, if_buffer)
 
 
 def main():

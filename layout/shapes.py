@@ -7,6 +7,7 @@ import os
 import klayout.db as db
 
 LAYERS = {
+    "dnwell": (64, 18),
     "nwell": (64, 20),
     "diff": (65, 20),
     "tap": (65, 44),
