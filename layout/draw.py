@@ -3,10 +3,12 @@
 import sys
 
 import lna_core
+import mixer_bias
 import mixer_core
+import mode_control
 import trim_mirror
 
-CELLS = (trim_mirror, mixer_core, lna_core)
+CELLS = (trim_mirror, mixer_core, lna_core, mixer_bias, mode_control)
 
 
 def main():
