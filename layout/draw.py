@@ -4,11 +4,13 @@ import sys
 
 import if_buffer
 import lna_core
+import mixer_bias
 import mixer_core
+import mode_control
 import reference
 import trim_mirror
 
-CELLS = (trim_mirror, mixer_core, lna_core, reference, if_buffer)
+CELLS = (trim_mirror, mixer_core, lna_core, reference, mixer_bias, if_buffer, mode_control)
 
 
 def main():
