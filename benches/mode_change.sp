@@ -39,6 +39,8 @@ rrf_n rf_n 0 50
 
 .include if_loads.inc
 
+.include sense_bias.inc
+
 * The loop also has a zero-current solution, so the reference operating point is held at the designed state.
 .nodeset v(xdut.xreference.vn)=0.65 v(xdut.xreference.vp)={vdd-1.2}
 
@@ -46,15 +48,15 @@ rrf_n rf_n 0 50
 option noinit
 
 * currents read, names in the order of the probes
-set names = ( supply core core_diode out_trim out_mixer out_buffer1 out_buffer2 lna_p lna_n buffer_sink_p buffer_sink_n q_buffer_sink_p q_buffer_sink_n mixer_mirror gm_p gm_n q_gm_p q_gm_n )
+set names = ( supply core core_diode out_trim out_mixer out_buffer lna_p lna_n buffer_sink_p buffer_sink_n q_buffer_sink_p q_buffer_sink_n mixer_mirror gm_p gm_n q_gm_p q_gm_n )
 set probes = ( vsupply#branch )
-set probes = ( $probes @m.xdut.xreference.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xreference.xm4.msky130_fd_pr__pfet_01v8[id] )
-set probes = ( $probes @m.xdut.xreference.xmc3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xreference.xmc4.msky130_fd_pr__nfet_01v8_lvt[id] )
-set probes = ( $probes @m.xdut.xreference.xmo_buffer1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xreference.xmo_buffer2.msky130_fd_pr__pfet_01v8[id] )
+set probes = ( $probes @m.xsense_ref_core.msky130_fd_pr__nfet_01v8[id] @m.xsense_ref_diode.msky130_fd_pr__pfet_01v8[id] )
+set probes = ( $probes @m.xsense_out_trim.msky130_fd_pr__nfet_01v8_lvt[id] @m.xsense_out_mixer.msky130_fd_pr__nfet_01v8_lvt[id] )
+set probes = ( $probes @m.xsense_out_buffer.msky130_fd_pr__pfet_01v8[id] )
 set probes = ( $probes l.xdut.xlna.xls_p.l1#branch l.xdut.xlna.xls_n.l1#branch )
-set probes = ( $probes @m.xdut.xbuffer_i.xsink_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbuffer_i.xsink_n.msky130_fd_pr__nfet_01v8[id] )
-set probes = ( $probes @m.xdut.xbuffer_q.xsink_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbuffer_q.xsink_n.msky130_fd_pr__nfet_01v8[id] )
-set probes = ( $probes @m.xdut.xmixer_bias.xmirror.msky130_fd_pr__pfet_01v8[id] )
+set probes = ( $probes @m.xsense_sink_i_p.msky130_fd_pr__nfet_01v8[id] @m.xsense_sink_i_n.msky130_fd_pr__nfet_01v8[id] )
+set probes = ( $probes @m.xsense_sink_q_p.msky130_fd_pr__nfet_01v8[id] @m.xsense_sink_q_n.msky130_fd_pr__nfet_01v8[id] )
+set probes = ( $probes @m.xsense_mixer_mirror.msky130_fd_pr__pfet_01v8[id] )
 set probes = ( $probes v(xdut.xmixer_i.s_p) v(xdut.xmixer_i.s_n) v(xdut.xmixer_q.s_p) v(xdut.xmixer_q.s_n) )
 
 * settled state, enable high

@@ -31,17 +31,19 @@ rrf_n rf_n 0 50
 
 .include sense_devices.inc
 
+.include sense_bias.inc
+
 * The loop also has a zero-current solution, so the reference operating point is held at the designed state.
 .nodeset v(xdut.xreference.vn)=0.65 v(xdut.xreference.vp)={vdd-1.2}
 
 .control
 option noinit
-set reference = ( @m.xdut.xreference.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xreference.xmsu_pull1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xreference.xmsu_kick.msky130_fd_pr__nfet_01v8[id] )
+set reference = ( @m.xsense_ref_core.msky130_fd_pr__nfet_01v8[id] @m.xsense_ref_pull.msky130_fd_pr__pfet_01v8[id] @m.xsense_ref_kick.msky130_fd_pr__nfet_01v8[id] )
 
 * designed state
 save $reference
 op
-let core = @m.xdut.xreference.xm1.msky130_fd_pr__nfet_01v8[id]
+let core = @m.xsense_ref_core.msky130_fd_pr__nfet_01v8[id]
 set core_op = $&core
 
 * Each ramp starts from zero: the transient's own operating point takes the sources' dc value, not the ramp's.
@@ -50,9 +52,9 @@ reset
 save $reference
 tran 20n 30u 0 100n
 let last = length(time) - 1
-let core = @m.xdut.xreference.xm1.msky130_fd_pr__nfet_01v8[id]
-let pull = @m.xdut.xreference.xmsu_pull1.msky130_fd_pr__pfet_01v8[id]
-let kick = @m.xdut.xreference.xmsu_kick.msky130_fd_pr__nfet_01v8[id]
+let core = @m.xsense_ref_core.msky130_fd_pr__nfet_01v8[id]
+let pull = @m.xsense_ref_pull.msky130_fd_pr__pfet_01v8[id]
+let kick = @m.xsense_ref_kick.msky130_fd_pr__nfet_01v8[id]
 let iref_ratio = core[last] / $core_op
 let startup_current_na = 1e9 * (abs(pull[last]) + abs(kick[last]))
 print iref_ratio startup_current_na
@@ -63,9 +65,9 @@ reset
 save $reference
 tran 2u 3m 0 10u
 let last = length(time) - 1
-let core = @m.xdut.xreference.xm1.msky130_fd_pr__nfet_01v8[id]
-let pull = @m.xdut.xreference.xmsu_pull1.msky130_fd_pr__pfet_01v8[id]
-let kick = @m.xdut.xreference.xmsu_kick.msky130_fd_pr__nfet_01v8[id]
+let core = @m.xsense_ref_core.msky130_fd_pr__nfet_01v8[id]
+let pull = @m.xsense_ref_pull.msky130_fd_pr__pfet_01v8[id]
+let kick = @m.xsense_ref_kick.msky130_fd_pr__nfet_01v8[id]
 let iref_ratio = core[last] / $core_op
 let startup_current_na = 1e9 * (abs(pull[last]) + abs(kick[last]))
 print iref_ratio startup_current_na
@@ -114,9 +116,9 @@ foreach device sw_pp sw_pn sw_np sw_nn q_sw_pp q_sw_pn q_sw_np q_sw_nn
 end
 tran 20n 5.03u
 let last = length(time) - 1
-let core = @m.xdut.xreference.xm1.msky130_fd_pr__nfet_01v8[id]
-let pull = @m.xdut.xreference.xmsu_pull1.msky130_fd_pr__pfet_01v8[id]
-let kick = @m.xdut.xreference.xmsu_kick.msky130_fd_pr__nfet_01v8[id]
+let core = @m.xsense_ref_core.msky130_fd_pr__nfet_01v8[id]
+let pull = @m.xsense_ref_pull.msky130_fd_pr__pfet_01v8[id]
+let kick = @m.xsense_ref_kick.msky130_fd_pr__nfet_01v8[id]
 let enable_iref_ratio = core[last] / $core_op
 let enable_startup_current_na = 1e9 * (abs(pull[last]) + abs(kick[last]))
 print enable_iref_ratio enable_startup_current_na

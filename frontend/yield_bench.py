@@ -15,6 +15,7 @@ from .trim_bench import READ_AT, SAVED, TRANSIENT, Chain, chain_circuit
 
 ROOT = Path(__file__).resolve().parent.parent
 SENSE_DEVICES = ROOT / "benches" / "sense_devices.inc"
+SENSE_BIAS = ROOT / "benches" / "sense_bias.inc"
 
 SUPPLY = 1.62
 TEMPERATURES = {"cold": -40, "hot": 85}
@@ -22,9 +23,9 @@ TEMPERATURES = {"cold": -40, "hot": 85}
 # ramp time, and the transient that runs it and holds the supply long enough after it
 RAMPS = {"10us": ("10u", "tran 20n 30u 0 100n"), "1ms": ("1m", "tran 2u 3m 0 10u")}
 
-REFERENCE_CORE = "@m.xdut.xreference.xm1.msky130_fd_pr__nfet_01v8[id]"
-STARTUP_PULL = "@m.xdut.xreference.xmsu_pull1.msky130_fd_pr__pfet_01v8[id]"
-STARTUP_KICK = "@m.xdut.xreference.xmsu_kick.msky130_fd_pr__nfet_01v8[id]"
+REFERENCE_CORE = "@m.xsense_ref_core.msky130_fd_pr__nfet_01v8[id]"
+STARTUP_PULL = "@m.xsense_ref_pull.msky130_fd_pr__pfet_01v8[id]"
+STARTUP_KICK = "@m.xsense_ref_kick.msky130_fd_pr__nfet_01v8[id]"
 
 
 def _limits():
@@ -135,6 +136,7 @@ def part_circuit():
         ".param held=1",
         ".param tramp=10u",
         f'.include "{SENSE_DEVICES}"',
+        f'.include "{SENSE_BIAS}"',
         # the reference also has a zero-current state, so its operating point is held at the designed one
         ".nodeset v(xdut.xreference.vn)=0.65 v(xdut.xreference.vp)={vdd-1.2}"])
 
