@@ -22,7 +22,7 @@ rrf_n rf_src_n rf_n 50
 
 .control
 save rf_p rf_n if_i_p if_i_n if_q_p if_q_n
-tran 10p 120n 0 10p
+tran 10p 110n 0 10p
 let rf = v(rf_p) - v(rf_n)
 let if_i = v(if_i_p) - v(if_i_n)
 let if_q = v(if_q_p) - v(if_q_n)

@@ -26,7 +26,7 @@ isteer xdut.xmixer_i.lo_gate_p xdut.xmixer_i.lo_gate_n dc 0
 .control
 * conversion gain from the source emf
 save rf_src_p rf_src_n if_i_p if_i_n xdut.xmixer_i.lo_gate_p xdut.xmixer_i.lo_gate_n
-tran 10p 120n 0 10p
+tran 10p 110n 0 10p
 let emf = v(rf_src_p) - v(rf_src_n)
 let if = v(if_i_p) - v(if_i_n)
 set wr_singlescale

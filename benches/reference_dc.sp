@@ -30,9 +30,19 @@ vsense_buffer ref_buffer buffer_bias 0
 vsense_fixed lna_fixed lna_cascode 0
 vsense_switched lna_switched lna_gate 0
 
-* bias diodes of the mixer and the if buffer
+* bias diodes of the mixer and the two if buffers
 xdiode_mixer mixer_bias mixer_bias vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=3 nf=8 ad=55.7 as=55.7 pd=385 ps=385
-xdiode_buffer buffer_bias buffer_bias 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xdiode_buffer_i buffer_bias buffer_bias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdiode_buffer_q buffer_bias buffer_bias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* sense copies of the core's nfets
+* Extraction renames the drawn reference's devices, so their currents come from copies at its labelled nets.
+ecopy_vn core_vn 0 xref.vn 0 1
+ecopy_tail1 core_tail1 0 xref.tail1 0 1
+ecopy_tail2 core_tail2 0 xref.tail2 0 1
+ecopy_rs core_rs 0 xref.rs 0 1
+xsense_m1 core_tail1 core_vn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsense_m2 core_tail2 core_vn core_rs 0 sky130_fd_pr__nfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
 
 * lna bias lines, a copy of its level shift and replica
 * The fixed units drop across the shift to the gate line, so the cascode line sits 0.3 to 0.55 V above it.
@@ -49,19 +59,14 @@ option noinit
 
 * The start-up current is taken as what the reference draws beyond its core and sourced output branches,
 * from devices that stay in the netlist when the start-up is removed.
-save all @m.xref.xm1.msky130_fd_pr__nfet_01v8[id] @m.xref.xm1.msky130_fd_pr__nfet_01v8[gm]
-save @m.xref.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xref.xm2b.msky130_fd_pr__nfet_01v8[id]
-save @m.xref.xm2c.msky130_fd_pr__nfet_01v8[id] @m.xref.xm2d.msky130_fd_pr__nfet_01v8[id]
+save all @m.xsense_m1.msky130_fd_pr__nfet_01v8[id] @m.xsense_m1.msky130_fd_pr__nfet_01v8[gm]
+save @m.xsense_m2.msky130_fd_pr__nfet_01v8[id]
 
 * operating point
 op
-let m1 = @m.xref.xm1.msky130_fd_pr__nfet_01v8[id]
-let m2a = @m.xref.xm2a.msky130_fd_pr__nfet_01v8[id]
-let m2b = @m.xref.xm2b.msky130_fd_pr__nfet_01v8[id]
-let m2c = @m.xref.xm2c.msky130_fd_pr__nfet_01v8[id]
-let m2d = @m.xref.xm2d.msky130_fd_pr__nfet_01v8[id]
-let m2 = m2a + m2b + m2c + m2d
-let gm1 = @m.xref.xm1.msky130_fd_pr__nfet_01v8[gm]
+let m1 = @m.xsense_m1.msky130_fd_pr__nfet_01v8[id]
+let m2 = @m.xsense_m2.msky130_fd_pr__nfet_01v8[id]
+let gm1 = @m.xsense_m1.msky130_fd_pr__nfet_01v8[gm]
 let ib_trim_ua = 1e6*i(vsense_trim)
 let ib_mixer_ua = 1e6*i(vsense_mixer)
 let ib_buffer_ua = 1e6*i(vsense_buffer)
@@ -89,12 +94,9 @@ alter vcode3 dc = 0
 * 10 us ramp, 20 us to settle
 tran 20n 30u 0 100n
 let last = length(time) - 1
-let m1 = @m.xref.xm1.msky130_fd_pr__nfet_01v8[id]
-let m2a = @m.xref.xm2a.msky130_fd_pr__nfet_01v8[id]
-let m2b = @m.xref.xm2b.msky130_fd_pr__nfet_01v8[id]
-let m2c = @m.xref.xm2c.msky130_fd_pr__nfet_01v8[id]
-let m2d = @m.xref.xm2d.msky130_fd_pr__nfet_01v8[id]
-let startup = i(vsense_ref) - m1 - m2a - m2b - m2c - m2d - i(vsense_buffer)
+let m1 = @m.xsense_m1.msky130_fd_pr__nfet_01v8[id]
+let m2 = @m.xsense_m2.msky130_fd_pr__nfet_01v8[id]
+let startup = i(vsense_ref) - m1 - m2 - i(vsense_buffer)
 let iref_ratio_10us = m1[last]/$core_op
 print iref_ratio_10us
 let startup_end = startup[last]
@@ -103,9 +105,8 @@ set startup_10us = $&startup_end
 * 1 ms ramp, 50 us to settle
 alterparam tramp=1m
 reset
-save all @m.xref.xm1.msky130_fd_pr__nfet_01v8[id]
-save @m.xref.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xref.xm2b.msky130_fd_pr__nfet_01v8[id]
-save @m.xref.xm2c.msky130_fd_pr__nfet_01v8[id] @m.xref.xm2d.msky130_fd_pr__nfet_01v8[id]
+save all @m.xsense_m1.msky130_fd_pr__nfet_01v8[id]
+save @m.xsense_m2.msky130_fd_pr__nfet_01v8[id]
 alter vsup dc = 0
 alter vcode0 dc = 0
 alter vcode1 dc = 0
@@ -113,12 +114,9 @@ alter vcode2 dc = 0
 alter vcode3 dc = 0
 tran 1u 1.05m 0 10u
 let last = length(time) - 1
-let m1 = @m.xref.xm1.msky130_fd_pr__nfet_01v8[id]
-let m2a = @m.xref.xm2a.msky130_fd_pr__nfet_01v8[id]
-let m2b = @m.xref.xm2b.msky130_fd_pr__nfet_01v8[id]
-let m2c = @m.xref.xm2c.msky130_fd_pr__nfet_01v8[id]
-let m2d = @m.xref.xm2d.msky130_fd_pr__nfet_01v8[id]
-let startup = i(vsense_ref) - m1 - m2a - m2b - m2c - m2d - i(vsense_buffer)
+let m1 = @m.xsense_m1.msky130_fd_pr__nfet_01v8[id]
+let m2 = @m.xsense_m2.msky130_fd_pr__nfet_01v8[id]
+let startup = i(vsense_ref) - m1 - m2 - i(vsense_buffer)
 let iref_ratio_1ms = m1[last]/$core_op
 print iref_ratio_1ms
 

@@ -383,3 +383,54 @@ circuits, with its budgets worked by hand.
        testbenches' existing transients; the CPU budget is closed in the model and run-time work that
        follows.
      - ``supply_term`` (``trim``, on ``signoff/pending``); the CPU time that ``.ci/run`` prints
+
+Leaf cells review
+-----------------
+
+The plan for drawing the reference, the mixer bias, the IF buffer and the mode control as leaf cells was worked
+through by hand against the kit's resistor model, Magic's extraction and the chain's run time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - Each res_high_po instance carries its own head resistance in the kit's model, and netgen merges series
+       pieces by length alone, so a long resistor split into equal pieces passes LVS and simulates high: xr as
+       2 x 11.5 um drops every reference output by 5.6%, and xlevel_sink as 2 x 18.5 um raises the
+       transconductor current by 2.5%.
+     - serious
+     - xr and xrcas are chains of 4 and 7 units of 1.41 x 4.85 um in the schematic and the layout alike, which
+       holds their ratio at 1.75 with the heads included. xlevel_sink and xlevel_tail are drawn whole and
+       straight, and no resistor is bent.
+     - ``supply_change`` (``signoff/reference.toml``) and ``replica_current`` (``signoff/mixer_bias.toml``),
+       extracted; every chain row on the seven extracted cells; the design notes give the reference's
+       currents before and after
+   * - 38
+     - Magic extracts one device a finger, so the IF buffer as first planned (eight-finger followers and drain
+       switches) and the mixer bias grow the chain by about 100 devices and each chain transient by some 27%.
+     - serious
+     - The followers and the drain switches take two wide fingers each. One chain transient is timed at tt
+       before and after the drawing, and the growth is booked against the CI hold.
+     - the design notes (chain transient at tt with three and with seven cells extracted); the CPU minutes that
+       ``.ci/run`` prints
+   * - 39
+     - Both IF buffers' diodes sit on the reference's one 20 uA line, so each takes 10 uA, and seven units a
+       side would give 70 uA, not 80.
+     - minor
+     - Eight sink units a side, seventeen units in one row with the diode at its centre.
+     - ``sink_current`` (``signoff/if_buffer.toml``); ``power`` and ``supply_term`` (``trim``)
+   * - 40
+     - Two planned rows could not fail: the IF buffer's two halves extract alike, so their difference reads
+       0.000 dB, and the mode control's edge takes a few ns against a 5 us wake-up.
+     - minor
+     - The IF buffer's rows are the follower's gain change from 1.62 to 1.98 V and each sink's current and
+       margin at 1.62 V; the mode control's row is its supply current with enable low. Each row was run once
+       on a wrong copy of its cell and failed (design notes).
+     - ``supply_gain``, ``sink_current``, ``sink_headroom`` (``signoff/if_buffer.toml``); ``off_current``
+       (``signoff/mode_control.toml``)

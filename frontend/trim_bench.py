@@ -17,7 +17,7 @@ SAVED = "rf_p rf_n if_i_p if_i_n if_q_p if_q_n"
 
 # 10 ps moves the gain by under 0.01 dB against 8 ps and saves a fifth of the run, and the gain has settled
 # within 0.001 dB 10 ns after the operating point, so 20 ns come ahead of the 100 ns window
-TRANSIENT = "tran 10p 120n 0 10p"
+TRANSIENT = "tran 10p 110n 0 10p"
 
 
 def chain_circuit():

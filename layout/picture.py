@@ -6,7 +6,9 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-ROWS = [["build/gds/trim_mirror.gds"], ["build/gds/lna_core.gds", "build/gds/mixer_core.gds"]]
+ROWS = [["build/gds/trim_mirror.gds"],
+        ["build/gds/lna_core.gds", "build/gds/mixer_core.gds", "build/gds/mixer_bias.gds"],
+        ["build/gds/reference.gds", "build/gds/if_buffer.gds", "build/gds/mode_control.gds"]]
 SOURCES = [source for row in ROWS for source in row]
 PICTURE = "doc/layout.png"
 COLOURS = "sky130A/libs.tech/klayout/tech/sky130A.lyp"

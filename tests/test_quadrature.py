@@ -103,7 +103,7 @@ class GarbledTraces(unittest.TestCase):
 
     def test_short_run_fails(self):
         with self.assertRaises(MeasureError):
-            quadrature_conversion(chain_columns(1.0, 0.5, stop=110e-9))
+            quadrature_conversion(chain_columns(1.0, 0.5, stop=100e-9))
 
     def test_dead_output_fails(self):
         columns = chain_columns(1.0, 0.5)
