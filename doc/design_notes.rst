@@ -456,6 +456,32 @@ Mixer intercept from dc runs, 3.9 to 6.4 dB above the transient
 Testbenches
 -----------
 
+Bias currents unreadable once the bias cells were drawn
+   The wake-up and start-up testbenches read the reference's core, start-up and output currents, the IF
+   buffers' sinks and the mixer bias mirror by device name, and extraction renames every device. Each current
+   now comes from a copy of its device in ``benches/sense_bias.inc``, fed by voltage followers from labelled
+   nets, so the copies load nothing. Under mismatch a copy draws its own offset, so each figure is read
+   against the same copy's operating point. At tt the wake-up reads 2.60 to 2.64 us over codes 3, 8 and 15
+   (``mode_change``, seven cells extracted).
+
+Chain transients a third longer with every cell extracted
+   One chain transient at tt took 34.8 CPU seconds with three cells extracted and 45.7 s with seven, run side by
+   side on the same commit (``chain``, 10 ps step). Magic extracts one device a finger, so the IF buffers grew
+   from 8 devices to 28 a copy, the mixer bias from 9 to 26 and the reference from 36 to 43. Leaving one cell
+   schematic at a time took off 4.2 s for the IF buffers, 2.0 s for the mixer bias and 0.7 s for the reference
+   (single runs with other work on the machine). Every chain transient now runs 110 ns and reads its Fourier
+   window from 10 ns, which moved the gain at tt by under 0.001 dB and the image rejection from 86.3 to 86.6 dB
+   (``chain``, extracted). The two-tone transients keep their 50 ns settling time, because with 20 ns the
+   mixer's own intercept moved by 0.2 dB and the chain's by 0.1 dB (``model``, tt).
+
+Chain step against a finer one
+   At tt the chain's gain read 19.835 dB at a 5 ps step, 19.856 dB at 10 ps, 19.870 dB at 12.5 ps, 19.887 dB at
+   15 ps and 19.918 dB at 20 ps (``chain``, three cells extracted). The 10 ps step already lies 0.021 dB above
+   the 5 ps one, and 12.5 ps would lie 0.035 dB above it, so no coarser step meets the 0.02 dB that the run time's
+   levers allow. A 12.5 ps step took 35.1 CPU seconds against 36.5 s at 10 ps (runs under different loads), since ngspice's own
+   step control sets most steps.
+
+
 Sign-off over 130 CPU minutes
    With the power-down rows in, one whole ``signoff run signoff/frontend.toml`` took 135 CPU minutes (bash's
    ``times``, clean clone of commit 79418b1), 76 of them in the trim testbench, where 10 of the 11 parts were
@@ -588,6 +614,42 @@ Reference devices beyond 15 um of a tap
    cell above the unit row and above the cascode row, the lower one in li1 alone because the tails cross it in
    met1, and a well tap stands between xm3 and xm4 in a gap widened to 1.59 um, so the two see mirrored
    surroundings.
+
+Leaf cell rows against wrong copies
+   Each new cell's own row was run once on a copy of the cell with a slip in it, outside the repository, to show
+   that the row can fail. The reference's is under Reference and trim mirror. The mixer bias with its fingers split 8, 6 and 2
+   in both layout and schematic, which LVS still matches, read 50.1, 50.4 and 49.9% against 3% at tt, ss_cold
+   and ff_hot (``replica_current``). The IF buffer with its followers' bodies on vss and no deep n-well read a
+   gain change of 0.171, 0.190 and 0.146 dB against 0.065 dB (``supply_gain``), with its sink units at l = 0.5
+   a current error of 62, 45 and 71% against 5% (``sink_current``), and with 2/0.35 um drain switches a sink
+   margin of 28.7 and -22.7 mV at tt and ss_cold against 50 mV (``sink_headroom``). The mode control with
+   inverters four times as wide drew 140.1 nA at ff_hot against 100 nA (``off_current``). Every figure is from
+   the cell's own configuration, extracted where the copy was drawn, and from the schematic for the reference.
+
+Layout fault patches left behind by the split
+   The planted layout faults of ``mixer_core`` and ``trim_mirror`` were patches of ``layout/draw.py``, which the
+   split into one file a cell and ``layout/shapes.py`` left without their target, so ``git apply`` refused them
+   and their fault checks could not run. Both patches now aim at the new files, and each was applied and its
+   check run again (``signoff run signoff/mixer_core.toml --only faults``).
+
+Start-up fault missed once the reference was drawn
+   The planted start-up fault ties the kick device's drain to vss in the reference's schematic alone. With the
+   reference simulated from its extracted layout the patch no longer reached the chain, and the wake-up would
+   have passed. The patch now moves the drain in ``layout/reference.py`` as well, with the fault's build
+   drawing the cells again, and the wake-up reads 6 us, the whole window, at every code (``mode_change``, tt).
+
+Resistor model after extraction
+   Magic extracts each res_high_po as the kit's fixed-width model (``res_high_po_1p41``, ``res_high_po_0p35``)
+   where the schematic names the generic one. From the two models, a unit of 1.41 x 4.85 um reads within about
+   0.1% in both, while a whole 1.41 x 23 um resistor reads about 1.6% higher extracted (calculation from the
+   model files, not a run). The mixer bias's 0.35 um resistors read alike in both at tt (``mixer_bias``, 10 uA).
+
+Mixer bias at slow, cold
+   At ss_cold lo_bias sits at 1.42 V, so xsource_lo has 0.20 V across it and its leg reads 2.0% low against the
+   3% of the mixer bias's own row (``replica_current``, extracted). The mirror's input, ibias, sits at 0.40 V,
+   which is all the room left for the reference's cascoded output (xmc4 over two units). No row reads that
+   device's margin directly. The reference's own row holds its output's rise with the supply to 0.78% at
+   ss_cold, which a cascode out of saturation would not (``supply_change``, extracted).
 
 LNA gain across the band
 ------------------------
