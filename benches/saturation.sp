@@ -28,7 +28,8 @@ end
 foreach device sw_pp sw_pn sw_np sw_nn q_sw_pp q_sw_pn q_sw_np q_sw_nn
   save @m.xsense_{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsense_{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 end
-tran 4p 30n 0 4p
+* A 10 ps step moved every margin by under 1 mV against 4 ps.
+tran 10p 30n 0 10p
 
 * least vds - vdsat over the last 10 ns
 let late = time >= 20n

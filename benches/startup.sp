@@ -83,7 +83,8 @@ end
 foreach device sw_pp sw_pn sw_np sw_nn q_sw_pp q_sw_pn q_sw_np q_sw_nn
   save @m.xsense_{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsense_{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 end
-tran 4p 30n 0 4p
+* A 10 ps step moved every margin by under 1 mV against 4 ps.
+tran 10p 30n 0 10p
 let late = time >= 20n
 let sat_margin_mv = 1e6
 foreach device in_p in_n cas_p cas_n replica_in replica_cascode gm_p gm_n q_gm_p q_gm_n
@@ -101,8 +102,8 @@ destroy all
 
 * wake-up from enable, supply up, from the power-down operating point
 * The lo, still on from the window above, starts at 5 us, the wake-up row's bound. Its 30 ns run
-* on ngspice's own step control, whose margins read within 3 mV of the 4 ps window from the operating
-* point (higher on the transconductors).
+* on ngspice's own step control, whose margins read within 3 mV of a window stepped at 4 ps from the
+* operating point (higher on the transconductors).
 alterparam asleep = 1
 alterparam tramp = 1n
 alterparam lo_delay = 5u

@@ -481,6 +481,13 @@ Chain step against a finer one
    levers allow. A 12.5 ps step took 35.1 CPU seconds against 36.5 s at 10 ps (runs under different loads), since ngspice's own
    step control sets most steps.
 
+Saturation windows stepped at 4 ps
+   The 30 ns windows with the LO running, from which the saturation and start-up testbenches read each
+   device's least Vds - Vdsat, stepped at 4 ps. At 10 ps every margin moved by under 1 mV (163.11 against
+   164.01 mV at ss_cold, code 15, sample 2, the least of the run), and the saturation testbench took 124 in
+   place of 235 CPU seconds for six runs (``saturation`` and ``startup``, ss_cold, two samples, seven cells
+   extracted). Both windows now step at 10 ps.
+
 
 Sign-off over 130 CPU minutes
    With the power-down rows in, one whole ``signoff run signoff/frontend.toml`` took 135 CPU minutes (bash's

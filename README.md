@@ -38,10 +38,12 @@ so that the two paths see one bias. Each IF leaves through an LVT source followe
 constant-gm reference with cascoded outputs biases every block, and the LNA bias passes through a 4-bit
 binary-weighted mirror whose code sits on pins. Production test reads the I and Q amplitudes at 27 C, 1.8 V and
 mid code, and `frontend/trim.py` picks the code from the I reading and refuses a part whose Q reading does not
-match it. The cells `lna_core`, `mixer_core` and `trim_mirror` are drawn (`layout/draw.py`). The passives,
-inductors, reference, mixer bias, IF buffer and mode control are simulated from their schematics.
+match it. Every transistor is drawn, in seven leaf cells (`layout/`, one file a cell): `lna_core`, `mixer_core`,
+`trim_mirror`, `reference`, `mixer_bias`, `if_buffer` and `mode_control`. The inductors, pads, MIM capacitors
+and the poly resistors outside the cells are simulated from their lumped or kit models, and no top cell places
+the leaf cells yet.
 
-![The drawn cells: trim_mirror above, lna_core and mixer_core below](doc/layout.png)
+![The seven drawn cells: trim_mirror on top; lna_core, mixer_core and mixer_bias; reference, if_buffer and mode_control](doc/layout.png)
 
 ## Results
 
@@ -249,11 +251,11 @@ phase error: `python3 scripts/plots.py irr_lo --quadrature G E`.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE; `circuits/models/` holds the lumped spiral, bond-wire and pad models |
-| `benches/` | ngspice testbenches, one analysis set a deck; `sense_devices.inc` reads saturation margins from labelled nets |
-| `layout/` | `draw.py`, the klayout.db script that draws the three cells into `build/gds`, and `picture.py` for `doc/layout.png` |
+| `benches/` | ngspice testbenches, one analysis set a deck; `sense_devices.inc` reads saturation margins and `sense_bias.inc` bias currents from labelled nets |
+| `layout/` | one klayout.db script a cell, `shapes.py` with the drawing functions they share, `draw.py` that writes them all into `build/gds`, and `picture.py` for `doc/layout.png` |
 | `crossings/` | the crossing corners and the configurations that `scripts/crossings.py` runs outside CI |
 | `frontend/` | measurements, the numpy model and its testbench, the trim procedure and its testbench, the yield testbench |
 | `yield/` | the configuration of the yield run (200 typical, 50 slow and 50 fast samples), outside CI |
-| `signoff/` | the sign-off configurations (the chain and the three drawn cells), the locked limits and corners, and `pending` |
+| `signoff/` | the sign-off configurations (the chain and the seven drawn cells), the locked limits and corners, and `pending` |
 | `tests/` | unit tests, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes with the crossings table, the yield record, the layout picture and the datasheet's plots |
