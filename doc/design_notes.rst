@@ -775,12 +775,14 @@ crossings`` (``scripts/crossings.py``, ``signoff sim`` of ``crossings/frontend.t
 
 .. include:: crossings.rst
 
-One case misses a row at a code that no slow part is trimmed to. At slow process, 85 C and 1.62 V the LNA
-noise figure at code 0 is 6.03 dB, against 6 dB. It is 5.46 dB at code 4, 5.34 dB at code 5 and 5.04 dB at code 8
-(``noise`` at the ss_hot crossing, extracted). A slow part reads low and is trimmed up: the model puts the slow
-process 0.53 dB below the typical reading at 27 C and 1.8 V, the 200 samples of the yield run spread the
-reading by 0.36 dB (one sigma), and code 0 needs a reading 1.49 dB above the typical one, more than five sigma
-above a slow part's. Within three sigma a slow part takes codes 5 to 15. The case stays in the table as a miss
-and is not a row.
-Everything else holds: chain gain 19.17 dB or more at code 8, S11 -12.6 dB or better, saturation margins 140 mV
-or more, load drop 331 mV at most, start-up at both ramps, and the trim ratio within 0.9%.
+The table was made again on the seven drawn cells, with the power-down devices and the Q path in (``make
+crossings`` on commit 984e3e4, every cell extracted). One case misses a row
+at codes that no slow part is trimmed to. At slow process, 85 C and 1.62 V the LNA noise figure at code 0 is
+6.30 dB against 6 dB, and 5.97 dB at code 2, 5.70 dB at code 4 and 5.26 dB at code 8 (6.20, 5.88, 5.61 and
+5.18 dB at 1.98 V; ``noise`` at the ss_hot crossing, extracted). The second mixer's transconductors add their
+noise at the tank, which raised code 0 from the 6.03 dB that the table read before the Q path, about as the
+plan's count of 0.25 dB gave. A slow part reads low and is trimmed up: in the yield run the 50 slow samples read
+0.83 dB below the typical ones on average and took codes 7 to 15 (``doc/yield.rst``). The case stays in the table
+as a miss and is not a row. Everything else holds: chain gain 18.73 dB or more at code 8, S11 -12.7 dB or better,
+saturation margins 139 mV or more, load drop 331 mV at most, start-up at both ramps, and the trim ratio within
+0.92%.
