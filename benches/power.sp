@@ -22,7 +22,8 @@ rrf_n rf_src_n rf_n 50
 
 .control
 save vdd vsupply#branch
-tran 4p 30n 0 4p
+* A 10 ps step read the power within 0.001% of 4 ps.
+tran 10p 30n 0 10p
 
 * 48 lo periods
 meas tran supply_current avg vsupply#branch from=10n to=29.917n

@@ -28,7 +28,8 @@ save vsupply#branch
 foreach path i q
   save xdut.xmixer_{$path}.lo_gate_p xdut.xmixer_{$path}.lo_gate_n xdut.mixer_{$path}_p xdut.mixer_{$path}_n xdut.xmixer_{$path}.xcore.tail_p xdut.xmixer_{$path}.xcore.tail_n
 end
-tran 4p 30n 0 4p
+* A 10 ps step read the off current within 2% and the switch stress within 0.1 mV of 4 ps.
+tran 10p 30n 0 10p
 meas tran supply_current avg vsupply#branch from=10n to=29.917n
 let off_current_ua = -supply_current * 1e6
 print off_current_ua

@@ -486,7 +486,16 @@ Saturation windows stepped at 4 ps
    device's least Vds - Vdsat, stepped at 4 ps. At 10 ps every margin moved by under 1 mV (163.11 against
    164.01 mV at ss_cold, code 15, sample 2, the least of the run), and the saturation testbench took 124 in
    place of 235 CPU seconds for six runs (``saturation`` and ``startup``, ss_cold, two samples, seven cells
-   extracted). Both windows now step at 10 ps.
+   extracted). Both windows now step at 10 ps. So do the power testbench's and the power-down testbench's 30 ns
+   windows, where the off current at tt moved from 0.0241 to 0.0238 uA, the switch stress by 0.05 mV and the
+   power by 0.0001 mW, and the two took 31 in place of 60 CPU seconds (``power_down`` and ``power``, tt).
+
+Mixer staircase run in every sign-off
+   The model bench ran the mixer's swept-bias staircase at every corner, and again under the planted
+   degeneration fault, although the model takes the mixer's intercept from its two-tone transient and no row
+   reads the staircase's figure. The staircase now runs only in the ``model_staircase`` testbench, by hand
+   (``signoff sim signoff/frontend.toml model_staircase``), which prints the model bench's figures and
+   ``mixer_staircase_iip3_dbm`` beside them.
 
 
 Sign-off over 130 CPU minutes

@@ -200,7 +200,8 @@ def check_blocks(blocks):
                 check_sweep(row.get(SWEEPS[part]) if SWEEPS[part] else row, part)
     if len(blocks["lna"]) < 3:
         raise ModelError("the lna needs three codes or more")
-    check_staircase(blocks.get("mixer_staircase"))
+    if "mixer_staircase" in blocks:
+        check_staircase(blocks["mixer_staircase"])
     return blocks
 
 
@@ -274,6 +275,8 @@ class Model:
 
     def staircase_iip3_dbm(self, code=MID_CODE):
         """The mixer alone from its staircase at dc, referred to the pins."""
+        if "mixer_staircase" not in self.blocks:
+            raise ModelError("no mixer staircase was run")
         row = [row for row in self.blocks["linearity"] if row["code"] == code][0]
         return dbm(mixer_intercept(self.blocks["mixer_staircase"], row["mixer_feedback"]) / row["mixer_gate_source_gain"])
 

@@ -256,7 +256,7 @@ class ModelBench:
         self.point(MID_CODE, steer=0)
         return noise
 
-    def blocks(self):
+    def blocks(self, staircase=False):
         lna, linearity = [], []
         for code in LNA_CODES:
             row, gains = self.lna_at(code)
@@ -268,7 +268,7 @@ class ModelBench:
         conversion, buffer = self.mixer_run()
         ohms = self.lo_ohms()
         two_tone_dbm, two_tone_available_dbm = self.two_tone_run()
-        return {
+        found = {
             "corner": os.environ.get("SIGNOFF_CORNER", ""),
             "vdd": self.vdd,
             "temp": self.temp,
@@ -276,11 +276,13 @@ class ModelBench:
             "linearity": linearity,
             "mixer": {"conversion_gain": conversion, "buffer_gain": buffer, "if_noise": self.frozen_noise(lo_swing, ohms),
                       "lo_swing": lo_swing, "tank_intercept": self.mixer_two_tone()},
-            "mixer_staircase": self.mixer_staircase(),
             "buffer_sweep": self.buffer_sweep(),
             "chain": {"gain_db": chain_gain_db, "two_tone_iip3_dbm": two_tone_dbm,
                       "two_tone_iip3_available_dbm": two_tone_available_dbm},
         }
+        if staircase:
+            found["mixer_staircase"] = self.mixer_staircase()
+        return found
 
 
 def report(model, chain):
@@ -296,7 +298,8 @@ def report(model, chain):
              f"iip3_offset_db = {available - two_tone_available:.4f}"]
     for stage, value in zip(("lna", "mixer", "buffer"), model.stage_iip3_dbm()):
         lines.append(f"{stage}_iip3_dbm = {value:.4f}")
-    lines.append(f"mixer_staircase_iip3_dbm = {model.staircase_iip3_dbm():.4f}")
+    if "mixer_staircase" in model.blocks:
+        lines.append(f"mixer_staircase_iip3_dbm = {model.staircase_iip3_dbm():.4f}")
     for code in model.linearity_codes():
         lines.append(f"iip3_code_{code}_dbm = {model.iip3_dbm(code):.4f}")
     for code in CODES:
@@ -306,11 +309,16 @@ def report(model, chain):
     return lines
 
 
-def main():
+def main(argv=None):
+    # The swept-bias staircase of the mixer reads its third order at dc, which the model no longer uses, so it
+    # runs only when asked, from the model_staircase testbench.
+    arguments = sys.argv[1:] if argv is None else argv
+    if set(arguments) - {"--staircase"}:
+        sys.exit(f"model bench: unknown arguments {arguments}")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     with open(folder / "model_ngspice.log", "w") as log:
         try:
-            blocks = ModelBench(folder, log).blocks()
+            blocks = ModelBench(folder, log).blocks(staircase="--staircase" in arguments)
             (folder / "model_blocks.json").write_text(json.dumps(blocks, indent=1) + "\n")
             model = Model(blocks)
             print("\n".join(report(model, blocks["chain"])))

@@ -227,7 +227,6 @@ class Model(unittest.TestCase):
             "no conversion gain": without(["mixer", "conversion_gain"]),
             "no tank intercept": without(["mixer", "tank_intercept"]),
             "no buffer sweep": without(["buffer_sweep"]),
-            "no mixer staircase": without(["mixer_staircase"]),
             "staircase short of a step": garbled(["mixer_staircase", "offset"], CASE["mixer_staircase"]["offset"][:-1]),
             "staircase without its currents": without(["mixer_staircase", "current"]),
             "no lna sweep": without(["linearity", 0, "lna_sweep"]),
@@ -239,6 +238,13 @@ class Model(unittest.TestCase):
         for why, found in cases.items():
             with self.subTest(why), self.assertRaises(model.ModelError):
                 model.Model(found).iip3_dbm()
+
+    def test_staircase_figure_needs_its_run(self):
+        found = blocks()
+        del found["mixer_staircase"]
+        self.assertAlmostEqual(model.Model(found).iip3_dbm(), model.Model(blocks()).iip3_dbm(), places=9)
+        with self.assertRaises(model.ModelError):
+            model.Model(found).staircase_iip3_dbm()
 
     def test_iip3_only_where_swept(self):
         with self.assertRaises(model.ModelError):

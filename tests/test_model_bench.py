@@ -72,6 +72,21 @@ class Report(unittest.TestCase):
         self.assertAlmostEqual(float(figures["iip3_error_db"]), abs(available + 16.0), places=3)
         self.assertEqual(float(figures["two_tone_iip3_dbm"]), -17.0)
         self.assertIn("iip3_code_8_dbm", figures)
+        self.assertIn("mixer_staircase_iip3_dbm", figures)
+
+    def test_staircase_figure_only_when_run(self):
+        blocks = copy.deepcopy(CASE)
+        blocks["linearity"][0]["lna_sweep"] = blocks["buffer_sweep"] = {"x": list(np.linspace(-0.1, 0.1, 21)),
+                                                                         "y": list(np.tanh(np.linspace(-0.1, 0.1, 21)))}
+        del blocks["mixer_staircase"]
+        figures = dict(line.split(" = ") for line in report(Model(blocks), {"gain_db": 20.0, "two_tone_iip3_dbm": -17.0,
+                                                                            "two_tone_iip3_available_dbm": -16.0}))
+        self.assertNotIn("mixer_staircase_iip3_dbm", figures)
+        self.assertIn("iip3_dbm", figures)
+
+    def test_unknown_argument_fails(self):
+        with self.assertRaises(SystemExit):
+            model_bench.main(["--stair"])
 
 
 if __name__ == "__main__":
