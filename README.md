@@ -109,19 +109,24 @@ reads negative (`image_rejection`, `chain`).
 The model takes the LNA's and the IF buffer's third-order coefficients from swept-bias runs, and the mixer's
 intercept at the tank from a two-tone transient of the mixer alone. A staircase at the mixer's gates with the LO
 running, the swept-bias method, read the mixer 6 to 13 dB too linear, because its third order at the RF comes
-largely from the tails' products at twice the RF, which no dc run reaches (design notes, Model). The model bench
-runs the chain's own two-tone transient as well, and the model agrees with it within 0.8 dB at every corner, as
-available power at the pins.
+largely from the tails' products at twice the RF, which no dc run reaches (design notes, Model); it is run by
+hand in the `model_staircase` testbench. The model bench runs the chain's own two-tone transient as well, and
+the model agrees with it within 0.8 dB at every corner, as available power at the pins.
 
-The drawn cells pass DRC (the kit's KLayout deck and Magic's rules) and LVS, and each holds one row of its
-own on its extracted netlist at the three corners, in the same `.ci/run` of commit 684c95d (`lna_core` redrawn
-for the tank of both mixers):
+Every drawn cell passes DRC (the kit's KLayout deck and Magic's rules) and LVS, and holds rows of its own on its
+extracted netlist at the three corners (`signoff run signoff/CELL.toml`, in the same `.ci/run`):
 
 | Cell | Row | Limit | Result | Testbench |
 |---|---|---|---|---|
 | `lna_core` | each input device's current over the replica's, against 12, codes 0, 8 and 15 | within 3% | 2.70% | `lna_core` |
 | `mixer_core` | share of a transconductor's current that the quad steers to its output, LO static | at least 99% | 99.999% | `mixer_core` |
 | `trim_mirror` | output over input current against (19 + code)/5, codes 0, 8 and 15 | within 1% | 0.89% | `trim_mirror` |
+| `reference` | largest change of its three output currents from 1.62 to 1.98 V, each into its real load | at most 1.5% | 0.78% | `reference` |
+| `mixer_bias` | each replica leg's current against half the mirror's 20 uA | within 3% | 2.04% | `mixer_bias` |
+| `if_buffer` | follower gain at 1.98 V less at 1.62 V, 10 MHz, into 2 pF and 10 kohm | at most 0.065 dB | 0.058 dB | `if_buffer` |
+| `if_buffer` | each sink's current against 80 uA at 1.62 V | within 5% | 1.13% | `if_buffer` |
+| `if_buffer` | least Vds - Vdsat of either sink at 1.62 V | at least 50 mV | 532 mV | `if_buffer` |
+| `mode_control` | supply current with `enable` low, fast, 85 C, 1.98 V | at most 100 nA | 36.9 nA | `mode_control` |
 
 The datasheet is `doc/datasheet.rst`, and the yield record is `doc/yield.rst`. The open row and the top
 cell not yet drawn are listed in `signoff/pending`. The crossings of the specification's ranges outside the three
