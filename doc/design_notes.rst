@@ -2,9 +2,10 @@ Design notes
 ============
 
 Each entry is a design failure met while building the chain, with its cause and the fix. Every figure names
-the testbench and corner that gave it and says whether it comes from the schematic or the extracted cores
-(``lna_core``, ``mixer_core`` and ``trim_mirror`` are drawn). Entries are kept in the order they were met, so an
-early figure describes the circuit of its time.
+the testbench and corner that gave it and says whether it comes from the schematic or the extracted cells.
+``lna_core``, ``mixer_core`` and ``trim_mirror`` were drawn first, and the reference, the mixer bias, the IF buffer
+and the mode control later, so "extracted cores" in an earlier entry means the first three. Entries are kept in
+the order they were met, so an early figure describes the circuit of its time.
 
 Deviations from the block table
 -------------------------------
@@ -473,6 +474,33 @@ Chain transients a third longer with every cell extracted
    window from 10 ns, which moved the gain at tt by under 0.001 dB and the image rejection from 86.3 to 86.6 dB
    (``chain``, extracted). The two-tone transients keep their 50 ns settling time, because with 20 ns the
    mixer's own intercept moved by 0.2 dB and the chain's by 0.1 dB (``model``, tt).
+
+Image rejection at ss_cold moved by 2.5 dB
+   Without mismatch the two paths differ only by their LO, and the image rejection at a corner reads what is left
+   of the transient's numerical error: a gain ratio under 0.001 dB and a phase error under 0.005 degrees. With
+   the four bias cells drawn and the Fourier window read from 10 ns, it moved from 86.3, 88.1 and 86.5 dB to
+   86.6, 90.6 and 85.6 dB at tt, ss_cold and ff_hot (``chain``, clean clones of commits 528aff6 and 5c130f8). At
+   tt the window's start alone moved it from 86.3 to 86.6 dB on the same seven cells (``chain``, 120 against
+   110 ns); the other corners were not separated by a run. Every figure stays some 50 dB above the 35 dB row,
+   which the mismatch samples hold (45.5 dB at the least).
+
+Trim table kept through the drawing
+   With the four bias cells drawn, the model's gain moved by -0.002, -0.018 and -0.006 dB at tt, ss_cold and
+   ff_hot (``model``, seven cells against three extracted), under a fifth of one code's step, and the corners
+   kept their codes 9, 15 and 4 (``trim``). The procedure's table was not regenerated.
+
+CI time over the hold
+   The whole ``.ci/run`` is held to 110 CPU minutes and 25 minutes on 8 cores. With the power-down rows and the
+   Q path in, a clean clone of commit 528aff6 took 111 CPU minutes and 21 minutes, after the chain transients
+   went from 150 to 120 ns, the chain noise estimate from a 4 to a 10 ps step and the two-tone deck out of the
+   run. Drawing the four bias cells then made each chain transient about a third longer (the note above). The
+   chain transients were cut to 110 ns, the saturation, start-up, power and power-down windows went from a 4 to
+   a 10 ps step, and the mixer's staircase left the model bench, and a clean clone of commit 5c130f8 took 110
+   CPU minutes and 22 minutes with all seven cells extracted. By the file times of its run folders the trim
+   testbench took 54 of those minutes, the model testbench 17 and its planted fault 15, the saturation and
+   start-up testbenches 12. Clean clones of the same work have differed by up to a fifth, so the hold is met
+   without margin; a coarser chain step is no lever left, since the 10 ps step already lies 0.021 dB above a
+   5 ps one (the note below).
 
 Chain step against a finer one
    At tt the chain's gain read 19.835 dB at a 5 ps step, 19.856 dB at 10 ps, 19.870 dB at 12.5 ps, 19.887 dB at

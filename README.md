@@ -48,59 +48,77 @@ the leaf cells yet.
 ## Results
 
 Every transistor figure below comes from one whole `signoff run signoff/frontend.toml` on a clean clone of
-commit 684c95d (its `.ci/run`), with `lna_core`, `mixer_core` and `trim_mirror` simulated from their extracted
-layouts (capacitance only) and the reference, mixer bias, IF buffers and mode control from their schematics. The
-testbench that made each figure is named, and model figures say so. Corners are tt (1.8 V, 27 C), ss_cold (slow,
-1.62 V, -40 C, res and cap high) and ff_hot (fast, 1.98 V, 85 C, res and cap low). Mismatch samples are at tt.
-Every figure is taken with `enable` high and both LO pairs running, except those of the power-down section below.
-The locked rows are judged on the I path; the Q path has rows of its own.
+commit 5c130f8 (its `.ci/run`), with all seven leaf cells simulated from their extracted layouts (capacitance
+only) and the passives from their lumped or kit models. The testbench that made each figure is named, and model
+figures say so. Corners are tt (1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, res and cap high) and ff_hot (fast,
+1.98 V, 85 C, res and cap low). Mismatch samples are at tt. Every figure is taken with `enable` high and both LO
+pairs running, except those of the power-down section below. The locked rows are judged on the I path; the Q path
+has rows of its own.
 
 | Figure | Limit | Result | Worst at | Testbench |
 |---|---|---|---|---|
-| Conversion gain, mid code, typical | at least 14 dB | 19.86 dB (Q path 19.86 dB) | tt | `chain` |
-| Conversion gain after trim, corners (1.62 and 1.98 V by -40 and 85 C each) | at least 14 dB | 19.59 to 20.41 dB | ss_cold | `trim` |
-| Conversion gain after trim, 8 mismatch samples | at least 14 dB | 19.64 to 20.14 dB | sample 2 | `trim` |
-| Q path conversion gain after trim, corners and 8 samples (own rows) | at least 14 dB | 19.59 to 20.41 dB | ss_cold | `trim` |
-| Image rejection, mid code, three corners (own row) | at least 35 dB | 86.5 dB | tt | `chain` |
-| Image rejection of the trimmed part, corners and 8 samples, 1.62 and 1.98 V by -40 and 85 C (own row) | at least 35 dB | 42.3 dB | sample 1 | `trim` |
-| Trimmed gain spread, corners and samples | at most 2 dB | 0.82 dB (untrimmed 1.96 dB) | | `trim` |
-| Trimmed gain spread, corners alone (own goal) | no wider than untrimmed | 0.82 dB (untrimmed 1.96 dB) | | `trim` |
+| Conversion gain, mid code, typical | at least 14 dB | 19.85 dB (Q path 19.85 dB) | tt | `chain` |
+| Conversion gain after trim, corners (1.62 and 1.98 V by -40 and 85 C each) | at least 14 dB | 19.57 to 20.35 dB | ss_cold | `trim` |
+| Conversion gain after trim, 8 mismatch samples | at least 14 dB | 19.57 to 20.12 dB | sample 4 | `trim` |
+| Q path conversion gain after trim, corners and 8 samples (own rows) | at least 14 dB | 19.55 to 20.35 dB | sample 5 | `trim` |
+| Image rejection, mid code, three corners (own row) | at least 35 dB | 85.6 dB | ff_hot | `chain` |
+| Image rejection of the trimmed part, corners and 8 samples, 1.62 and 1.98 V by -40 and 85 C (own row) | at least 35 dB | 45.5 dB | sample 3 | `trim` |
+| Trimmed gain spread, corners and samples | at most 2 dB | 0.78 dB (untrimmed 1.93 dB) | | `trim` |
+| Trimmed gain spread, corners alone (own goal) | no wider than untrimmed | narrower by 1.15 dB | | `trim` |
 | S11, 2.40 to 2.48 GHz, every code | at most -8 dB | -13.9 dB | ss_cold, code 0 | `s11` |
-| LNA noise figure at 2.44 GHz | at most 6 dB | 3.81 to 3.95 dB | tt | `noise` |
-| LNA noise figure, 85 C, 1.62 and 1.98 V, slow and typical (own row) | at most 6 dB | 4.48 to 5.27 dB | ss_cold, 85 C, 1.62 V | `noise` |
-| LNA noise figure of the trimmed part at its code, corners and samples (own rows) | at most 6 dB | 4.73 dB | ss_cold | `trim` |
-| Chain IIP3, mid code (model) | at least -20 dBm | -12.97 dBm | ss_cold | `model` |
-| Chain IIP3, code 15 (model, own row) | at least -20 dBm | -13.00 dBm | ss_cold | `model` |
-| Chain IIP3, two tones of -40 dBm, at the pins (own row) | at least -20 dBm | -17.51 dBm | tt | `two_tone` |
-| Model against transistors, conversion gain at mid code | within 1 dB | 0.12 dB | ss_cold | `model` |
+| LNA noise figure at 2.44 GHz | at most 6 dB | 3.81 to 3.96 dB | tt | `noise` |
+| LNA noise figure, 85 C, 1.62 and 1.98 V, slow and typical (own row) | at most 6 dB | 4.47 to 5.26 dB | ss_cold, 85 C, 1.62 V | `noise` |
+| LNA noise figure of the trimmed part at its code, corners and samples (own rows) | at most 6 dB | 4.72 dB | ss_cold | `trim` |
+| Chain IIP3, mid code (model) | at least -20 dBm | -17.97 dBm | tt | `model` |
+| Chain IIP3, code 15 (model, own row) | at least -20 dBm | -18.45 dBm | tt | `model` |
+| Chain IIP3, two tones of -40 dBm, at the pins (own row) | at least -20 dBm | -17.49 dBm | tt | `model` |
+| Model IIP3 against the two-tone transient, as available power at the pins (own row) | within 1.5 dB | 0.79 dB | ss_cold | `model` |
+| Model against transistors, conversion gain at mid code | within 1 dB | 0.13 dB | ss_cold | `model` |
 | LNA stability, least mu to 100 GHz, differential and common mode, codes 0, 8 and 15 | at least 1 | 1.0061 | ss_cold, code 0 | `stability` |
 | Supply power, 1.8 V, 27 C, typical, both paths | at most 5 mW | 4.75 mW | tt | `power` |
 | Start-up, reference current after 10 us and 1 ms ramps over its designed value, 10 samples | at least 0.95 | 1.000 | ss_cold | `startup` |
-| Least Vds - Vdsat, LNA and both mixers, LO running, 1.62 V, slow, -40 C, 10 samples, codes 0, 8 and 15 | at least 50 mV | 159.5 mV | ss_cold sample 1, code 0 | `startup`, `saturation` |
+| Least Vds - Vdsat, LNA and both mixers, LO running, 1.62 V, slow, -40 C, 10 samples, codes 0, 8 and 15 | at least 50 mV | 157.6 mV | ss_cold sample 6, code 15 | `startup`, `saturation` |
 | Least Vds - Vdsat, as above, fast, 85 C, codes 0, 8 and 15 (own rows) | at least 50 mV | 135.2 mV | ff_hot, code 0 | `startup`, `saturation` |
-| Start-up circuit current after the ramps, 10 samples (own row) | under 1 uA | 1.25 nA | ss_cold sample 4 | `startup` |
+| Start-up circuit current after the ramps, 10 samples (own row) | under 1 uA | 1.32 nA | ss_cold sample 9 | `startup` |
 | Tank peak, code 8 (own row) | 2.40 to 2.48 GHz | 2.41 to 2.47 GHz | ff_hot | `lna_gain` |
 | Gain rise from 1.62 to 1.98 V, typical, code 8 (own row) | at most 0.3 dB | 0.345 dB, open | tt | `trim` |
-| Chain DSB noise figure (stretch, an estimate from .noise at frozen LO phases) | at most 12 dB | 9.04 to 9.21 dB | ff_hot | `chain_noise` |
-| Yield at 1.62 V, -40 and 85 C, trimmed, both paths, 200 typical samples (stretch; 50 slow and 50 fast samples beside) | at least 99% | 200 of 200 (50 of 50 slow, 50 of 50 fast); gain 18.92 dB, image rejection 42.3 dB and margin 99.8 mV at worst | slow seed 42, typical seed 1, fast seed 28 | `make yield` on 5c868e1 |
+| Chain DSB noise figure (stretch, an estimate from .noise at frozen LO phases) | at most 12 dB | 9.04 to 9.18 dB | ff_hot | `chain_noise` |
+| Yield at 1.62 V, -40 and 85 C, trimmed, both paths, 200 typical samples (stretch; 50 slow and 50 fast samples beside) | at least 99% | 200 of 200 (50 of 50 slow, 50 of 50 fast); gain 18.92 dB, image rejection 42.3 dB and margin 99.8 mV at worst | slow seed 42, typical seed 1, fast seed 28 | `make yield` on 5c868e1, before the four bias cells were drawn |
 
-Image rejection is stated in one convention (see Pins): the chain's own figure at three corners is near 87 dB,
-because the two paths differ only by their LO; the gain ratio is within 0.001 dB of 1 and the phase error within
-0.005 degrees. Over mismatch samples the two paths' res_high_po loads, degeneration and sinks set it: the least is
-42.3 dB, where Q reads 0.05 dB above I. An LO pair off quadrature by 1 degree alone limits it to about 41 dB, which
-the datasheet plots. The trim moves ss_cold to code 15, tt to code 9 and ff_hot to code 4, and the samples to
-codes 7 to 14; ss_cold then sits at the end of the codes' reach, 0.3 dB under typical. The mismatch samples are
-not those of earlier runs, because the Q path's devices take their own mismatch draws.
+Drawing the reference, the mixer bias, the IF buffers and the mode control moved the chain's figures by little.
+Against the clean-clone run of commit 528aff6, with three cells extracted:
+
+| Figure | Three cells extracted (528aff6) | Seven cells extracted (5c130f8) | Testbench |
+|---|---|---|---|
+| Conversion gain, mid code, tt | 19.856 dB | 19.854 dB | `chain` |
+| LNA noise figure, tt | 3.955 dB | 3.957 dB | `noise` |
+| Image rejection, mid code, least of three corners | 86.3 dB (tt) | 85.6 dB (ff_hot) | `chain` |
+| Image rejection at ss_cold | 88.1 dB | 90.6 dB | `chain` |
+| Wake-up, worst of three corners and codes 3, 8 and 15 | 3.55 us | 3.59 us | `mode_change` |
+| Gain rise from 1.62 to 1.98 V, tt | 0.3454 dB | 0.3450 dB | `trim` |
+
+The image rejection at a corner without mismatch rests on a numerical residue of the transient (a gain ratio
+under 0.001 dB and a phase error under 0.005 degrees), and its 2.5 dB move at ss_cold is explained in the design
+notes. The chain transients also read their Fourier window from 10 ns in place of 20 ns in the later run.
+
+Image rejection is stated in one convention (see Pins): the chain's own figure at three corners is 86 to 91 dB,
+because the two paths differ only by their LO. Over mismatch samples the two paths' res_high_po loads,
+degeneration and sinks set it: the least is 45.5 dB, where Q lags I by 0.59 degrees beyond quadrature. An LO pair
+off quadrature by 1 degree alone limits it to about 41 dB, which the datasheet plots. The trim moves ss_cold to
+code 15, tt to code 9 and ff_hot to code 4, and the samples to codes 4 to 12; ss_cold then sits at the end of the
+codes' reach, 0.3 dB under typical. The mismatch samples are not those of earlier runs, because each drawn cell's
+extracted devices take their own mismatch draws.
 
 The yield run trims 200 mismatch samples of the typical process and 50 each of the slow and fast process, and
-judges them at 1.62 V, -40 and 85 C (`doc/yield.rst`, `make yield` on commit 5c868e1). Every sample passes. The
+judges them at 1.62 V, -40 and 85 C (`doc/yield.rst`, `make yield` on commit 5c868e1, with three cells extracted
+and the bias cells from their schematics; not rerun since they were drawn). Every sample passes. The
 gains lie at least 27 standard deviations above 14 dB, and the margins about 7 above 50 mV. The image rejection
 is the figure nearest its limit, 3.0 standard deviations above 35 dB at its mean of 52.6 dB (typical, -40 C),
 because it rests on the mismatch between the two paths alone. Its distribution is skewed towards high values, so
 the least of the 300 samples, 42.3 dB, says more than the count of standard deviations.
 
-The planted faults are caught in the same run. With the reference's start-up kick tied to ground the part never
-wakes (`wake_up`, `mode_change`). With the mixer's degeneration resistor drawn with w and l swapped the model's
+The planted faults are caught in the same run. With the reference's start-up kick tied to ground, in its schematic
+and its layout alike, the part never wakes (`wake_up`, `mode_change`). With the mixer's degeneration resistor drawn with w and l swapped the model's
 chain IIP3 falls under -20 dBm (`model`). With the trim mirror's bit NANDs tied as plain inverters, so that `en`
 no longer clears the bits, the trim mirror's outputs carry 8 to 30 nA after power-down entry (`trim_off_output`,
 `trim_mirror_off`). With the Q mixer's LO pins crossed, a Q path inverted against its LO, the image rejection
@@ -114,7 +132,7 @@ hand in the `model_staircase` testbench. The model bench runs the chain's own tw
 the model agrees with it within 0.8 dB at every corner, as available power at the pins.
 
 Every drawn cell passes DRC (the kit's KLayout deck and Magic's rules) and LVS, and holds rows of its own on its
-extracted netlist at the three corners (`signoff run signoff/CELL.toml`, in the same `.ci/run`):
+extracted netlist at the three corners (`signoff run signoff/CELL.toml`, in the same `.ci/run` of 5c130f8):
 
 | Cell | Row | Limit | Result | Testbench |
 |---|---|---|---|---|
@@ -189,28 +207,29 @@ the running LO would put vdd plus its swing from drain to gate. When `enable` ri
 and kicks the reference. The slowest currents to settle are the LNA pair's, through its 31 kohm gate resistors
 against the 7 pF DC-block node, and the mixer transconductors', through the replica that sets their gate line.
 
-The power-down figures come from the same run of commit 684c95d:
+The power-down figures come from the same run of commit 5c130f8:
 
 | Figure | Limit | Result | Worst at | Testbench |
 |---|---|---|---|---|
-| Supply current, enable low, LO and RF tone running (own row) | at most 1 uA | 0.220 uA (0.024 uA at tt) | ff_hot | `power_down` |
+| Supply current, enable low, LO and RF tone running (own row) | at most 1 uA | 0.219 uA (0.024 uA at tt) | ff_hot | `power_down` |
 | Supply current, enable low, LO and tone off (own row) | at most 1 uA | 0.188 uA | ff_hot | `power_down` |
 | Largest voltage across a switch of either quad, drain, gate and source, enable low, LO running (own row) | at most vdd | 0.66 V at 1.62 V (0.45 V at tt, 0.32 V at ff_hot) | ss_cold | `power_down` |
-| Wake-up, enable rising to every current read within 2%, codes 3, 8 and 15 (own row) | at most 5 us | 1.94 to 3.55 us | ss_cold, code 15 | `mode_change` |
-| Supply current after a 10 us supply ramp with enable held low (own row) | at most 1 uA | 0.195 uA | ff_hot | `mode_change` |
-| Restart after a 100 ns power-down pulse (own row) | at most 5 us | 1.82 to 3.16 us | ss_cold, code 3 | `mode_change` |
+| Wake-up, enable rising to every current read within 2%, codes 3, 8 and 15 (own row) | at most 5 us | 1.94 to 3.59 us | ss_cold, code 15 | `mode_change` |
+| Supply current after a 10 us supply ramp with enable held low (own row) | at most 1 uA | 0.194 uA | ff_hot | `mode_change` |
+| Restart after a 100 ns power-down pulse (own row) | at most 5 us | 1.83 to 3.15 us | ss_cold, code 8 | `mode_change` |
 | Trim mirror outputs 0.4 to 0.5 us after power-down entry, code 15 (own row) | at most 1 nA | 0.12 nA | ff_hot | `trim_mirror_off` |
 | Start-up from enable, reference current over its designed value, 10 samples (own row) | at least 0.95 | 1.000 | ss_cold | `startup` |
-| Start-up circuit current after the wake-up, 10 samples (own row) | under 1 uA | 1.25 nA | ss_cold sample 4 | `startup` |
-| Least Vds - Vdsat, LNA and both mixers, LO running after the wake-up, 10 samples (own row) | at least 50 mV | 161.7 mV | ss_cold sample 1 | `startup` |
+| Start-up circuit current after the wake-up, 10 samples (own row) | under 1 uA | 1.32 nA | ss_cold sample 9 | `startup` |
+| Least Vds - Vdsat, LNA and both mixers, LO running after the wake-up, 10 samples (own row) | at least 50 mV | 159.0 mV | ss_cold sample 6 | `startup` |
 
 The wake-up reads the supply current, the reference's core and outputs, each LNA source inductor's current, both
 IF buffers' sinks, the mixer bias mirror and both mixers' transconductor sink voltages, each against an operating
-point with `enable` high at the designed state. The mixer transconductors, I and Q alike, are the last to settle
-(3.55 us at ss_cold, code 15, against 2.20 us before the Q mixer joined the shared gate line), then the supply
-current (2.90 us) and the LNA's currents (2.65 us); the reference settles in about 0.4 us. The settled values come
-from the operating point and not from the transient's end, so a part that never starts reads the whole 6 us
-window and fails.
+point with `enable` high at the designed state. The drawn cells' devices are renamed by extraction, so the bias
+currents come from copies of their devices at the cells' labelled nets (`benches/sense_bias.inc`). The mixer
+transconductors, I and Q alike, are the last to settle (3.59 us at ss_cold, code 15), then the supply current
+(2.74 us) and the LNA's currents (2.69 us); the IF buffers' sinks settle in 0.66 us and the reference in about
+0.47 us. The settled values come from the operating point and not from the transient's end, so a part that never
+starts reads the whole 6 us window and fails.
 
 ## Set-up and test
 
@@ -227,7 +246,7 @@ make chain
 ```
 
 The second runs the unit tests of the measurements and the procedure, draws the cells, and runs `signoff run`
-on each configuration in `signoff/` (the chain, and the three drawn cells with their DRC, LVS and extraction):
+on each configuration in `signoff/` (the chain, and the seven drawn cells with their DRC, LVS and extraction):
 
 ```
 make check
@@ -235,15 +254,16 @@ make check
 
 `.ci/run` installs the packages, runs `make check`, and prints `signoff/pending`, its own CPU minutes with those of
 every process it ran (bash's `times`), its wall minutes and each configuration's verdict. The CPU figure is the one
-to hold, because a later machine may have two cores. Three whole `.ci/run`s of the same circuits on clean clones
-took 135 CPU minutes and 23 minutes (commit 684c95d), 110 CPU minutes and 19 minutes (commit 9d9db64, documents
-changed only) and 92 CPU minutes and 15 minutes (commit 955cf49, one row judged at more corners of a testbench that
-already ran there), on 8 cores. The figure moves that much between runs of the same work (the cause was not
-measured), so the 110 CPU minutes that CI is held to are not met with margin. The Q path's second mixer and buffer
-add about 13% to every chain transient by the plan's count of device instances (not timed separately here). Holding
-CI under 110 CPU minutes with margin is the next piece of work on the model and the run time, and is not done here.
-One extracted chain transient takes about 40 CPU seconds at its 10 ps step with every core busy (timed before the Q
-path). The corners and limits in `signoff/corners.toml` and `signoff/frontend.limits.toml` are copies of the
+to hold, because a later machine may have two cores. CI is held to 110 CPU minutes and 25 minutes on 8 cores. A
+clean clone of commit 5c130f8, with all seven cells extracted, took 110 CPU minutes and 22 minutes; by the file
+times of its run folders, the trim testbench took about half of it (11 parts, nine chain transients each), the
+model testbench and its planted fault about 30 minutes, and the saturation and start-up testbenches 12. Earlier runs of the same work moved by up to
+a fifth between clean clones, so the hold is met without margin. The levers used: chain transients of 110 ns read
+from 10 ns, the saturation, start-up, power and power-down windows at a 10 ps step, the two-tone and staircase
+testbenches run by hand only, and each planted fault aimed at the one row that it must fail. Drawing the four bias
+cells made each chain transient about a third longer (design notes, Testbenches).
+
+The corners and limits in `signoff/corners.toml` and `signoff/frontend.limits.toml` are copies of the
 project's lock and are never edited; `signoff lock` compares them, and refreshing them is a maintenance step. Three
 longer runs stay outside CI and record their results: `make trim-table` rewrites the procedure's table, `make
 crossings` reruns the crossings table, and `make yield` runs the 200-sample Monte Carlo at 1.62 V, with 50
