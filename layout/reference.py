@@ -1,5 +1,5 @@
 """reference: the constant-gm core with its lvt cascodes, the two resistor chains, the start-up and the power-down pulls."""
-from shapes import Sheet, cuts, fingers, gate, head, implant, mcon, snap, tap_ring, tap_strip, via1, via2, wire
+from shapes import Sheet, cuts, fingers, gate, head, implant, mcon, snap, tap_ring, tap_strip, unit_row, via1, via2, wire
 
 
 # nfet units of 20/2, one finger each on its own diffusion with the source on
@@ -90,10 +90,7 @@ def draw():
     sheet = Sheet("reference")
 
     # nfet unit row
-    units = []
-    for k in range(len(UNITS)):
-        (source, drain), (centre,) = fingers(sheet, k * N_PITCH, 0, N_WIDTH, N_LENGTH, 1)
-        units.append((source, centre, drain))
+    units = unit_row(sheet, len(UNITS), N_PITCH, N_WIDTH, N_LENGTH)
     row_right = units[-1][2] + 145
     implant(sheet, "nsdm", 0, 0, row_right, N_WIDTH)
 

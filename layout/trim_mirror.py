@@ -1,5 +1,5 @@
 """trim_mirror: the 41 trim units in one common-centroid row, their bit logic and the input's pull-up."""
-from shapes import Sheet, fingers, gate, head, implant, mcon, strip, tap_ring, tap_strip, via1, wire
+from shapes import Sheet, fingers, gate, head, implant, mcon, strip, tap_ring, tap_strip, unit_row, via1, wire
 
 
 # One row of 41 units, each a single 8 um finger on its own diffusion with the
@@ -27,10 +27,7 @@ def draw():
     top = UNIT_WIDTH
 
     # unit row
-    units = []
-    for k in range(len(PLACEMENT)):
-        (source, drain), (centre,) = fingers(sheet, k * UNIT_PITCH, 0, UNIT_WIDTH, UNIT_LENGTH, 1)
-        units.append((source, centre, drain))
+    units = unit_row(sheet, len(PLACEMENT), UNIT_PITCH, UNIT_WIDTH, UNIT_LENGTH)
     row_right = units[-1][2] + 145
     implant(sheet, "psdm", 0, 0, row_right, top)
     head_y = top + 335
