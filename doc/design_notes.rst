@@ -679,8 +679,10 @@ Layout fault patches left behind by the split
 Start-up fault missed once the reference was drawn
    The planted start-up fault ties the kick device's drain to vss in the reference's schematic alone. With the
    reference simulated from its extracted layout the patch no longer reached the chain, and the wake-up would
-   have passed. The patch now moves the drain in ``layout/reference.py`` as well, with the fault's build
-   drawing the cells again, and the wake-up reads 6 us, the whole window, at every code (``mode_change``, tt).
+   have passed. The patch now moves the drain in ``layout/reference.py`` as well, and the wake-up reads 6 us, the
+   whole window, at every code (``mode_change``, tt). A first whole run still found no failure, because the
+   fault's entry did not draw the cells again after the patch; it now names ``make layout`` as its build, and the
+   wake-up fails at all nine corners and codes (``signoff run signoff/frontend.toml --only faults``).
 
 Resistor model after extraction
    Magic extracts each res_high_po as the kit's fixed-width model (``res_high_po_1p41``, ``res_high_po_0p35``)
