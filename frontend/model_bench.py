@@ -97,6 +97,8 @@ def printed(lines, name):
 class ModelBench:
 
     def __init__(self, folder, log):
+        # The staircase goes into the deck itself, because an alter of a pwl source's vector through
+        # libngspice garbled the waveform once the vector ran past about 1000 characters.
         self.offsets, stair_source, self.windows = staircase()
         self.chain = Chain(folder, log, name="model", extra=[f'.include "{PROBES}"', stair_source])
         self.spice = self.chain.spice
