@@ -498,8 +498,9 @@ CI time over the hold
    a 10 ps step, and the mixer's staircase left the model bench, and a clean clone of commit 5c130f8 took 110
    CPU minutes and 22 minutes with all seven cells extracted. By the file times of its run folders the trim
    testbench took 54 of those minutes, the model testbench 17 and its planted fault 15, the saturation and
-   start-up testbenches 12. Clean clones of the same work have differed by up to a fifth, so the hold is met
-   without margin; a coarser chain step is no lever left, since the 10 ps step already lies 0.021 dB above a
+   start-up testbenches 12. A clean clone of commit 611ec93, whose only changes were documents, a comment and
+   a layout refactor with byte-identical GDS, gave the same figures in 107 CPU minutes and 21 minutes. Clean
+   clones of the same work have differed by up to a fifth, so the hold is met with little margin; a coarser chain step is no lever left, since the 10 ps step already lies 0.021 dB above a
    5 ps one (the note below).
 
 Chain step against a finer one

@@ -257,8 +257,10 @@ every process it ran (bash's `times`), its wall minutes and each configuration's
 to hold, because a later machine may have two cores. CI is held to 110 CPU minutes and 25 minutes on 8 cores. A
 clean clone of commit 5c130f8, with all seven cells extracted, took 110 CPU minutes and 22 minutes; by the file
 times of its run folders, the trim testbench took about half of it (11 parts, nine chain transients each), the
-model testbench and its planted fault about 30 minutes, and the saturation and start-up testbenches 12. Earlier runs of the same work moved by up to
-a fifth between clean clones, so the hold is met without margin. The levers used: chain transients of 110 ns read
+model testbench and its planted fault about 30 minutes, and the saturation and start-up testbenches 12. A second clean clone, of commit 611ec93 (documents,
+a code comment and a layout refactor that leaves every GDS byte-identical), gave the same figures in 107 CPU
+minutes and 21 minutes. Earlier runs of the same work moved by up to a fifth between clean clones, so the hold
+is met with little margin. The levers used: chain transients of 110 ns read
 from 10 ns, the saturation, start-up, power and power-down windows at a 10 ps step, the two-tone and staircase
 testbenches run by hand only, and each planted fault aimed at the one row that it must fail. Drawing the four bias
 cells made each chain transient about a third longer (design notes, Testbenches).
