@@ -6,7 +6,7 @@ from .measure import MeasureError, db20, read_wrdata, tone_amplitude
 
 RF_HZ = 2.40e9
 IF_HZ = 10e6
-# whole periods of the if (1), rf (240) and lo (241), after 20 ns from the operating point
+# whole periods of the if (1), rf (240) and lo (241), after 10 ns from the operating point
 WINDOW_S = (10e-9, 110e-9)
 
 

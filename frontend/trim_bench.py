@@ -16,7 +16,7 @@ EVALUATE_AT = [(1.62, -40), (1.62, 85), (1.98, -40), (1.98, 85)]
 SAVED = "rf_p rf_n if_i_p if_i_n if_q_p if_q_n"
 
 # 10 ps moves the gain by under 0.01 dB against 8 ps and saves a fifth of the run, and the gain has settled
-# within 0.001 dB 10 ns after the operating point, so 20 ns come ahead of the 100 ns window
+# within 0.001 dB 10 ns after the operating point, so 10 ns come ahead of the 100 ns window
 TRANSIENT = "tran 10p 110n 0 10p"
 
 
@@ -60,7 +60,7 @@ class Chain:
             self.spice.command(command)
 
     def transient(self, columns, analysis=TRANSIENT):
-        """One chain transient at the present point, 120 ns unless told; {name: expression} written to a wrdata file."""
+        """One chain transient at the present point, 110 ns unless told; {name: expression} written to a wrdata file."""
         self.runs += 1
         waveform = self.folder / f"{self.name}_{self.runs}.txt"
         lets = [f"let {name} = {expression}" for name, expression in columns.items()]
