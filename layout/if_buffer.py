@@ -1,5 +1,5 @@
 """if_buffer: two body-tied followers over deep n-well with their drain switches, the sink row and the bias pull."""
-from shapes import Sheet, fingers, gate, gate_bars, head, implant, tap_ring, tap_strip, via1, via2, wire
+from shapes import Sheet, fingers, gate, gate_bars, head, implant, tap_ring, tap_strip, unit_row, via1, via2, wire
 
 
 # Sink row, one 10/2 unit a letter, each on its own diffusion with the source
@@ -138,10 +138,7 @@ def sink_row(sheet):
     """The seventeen 10/2 units and their end dummies, gates on one bar above the row."""
     left = -(len(PLACEMENT) * UNIT_PITCH - 270) // 2
     ring_low = RING[1] + 145
-    units = []
-    for k in range(len(PLACEMENT)):
-        (source, drain), (centre,) = fingers(sheet, left + k * UNIT_PITCH, 0, UNIT_WIDTH, UNIT_LENGTH, 1)
-        units.append((source, centre, drain))
+    units = unit_row(sheet, len(PLACEMENT), UNIT_PITCH, UNIT_WIDTH, UNIT_LENGTH, left)
     implant(sheet, "nsdm", left, 0, units[-1][2] + 145, UNIT_WIDTH)
     gate_bars(sheet, [(centre, "ibias") for name, (_, centre, _) in zip(PLACEMENT, units) if name != "d"],
               UNIT_LENGTH, 0, UNIT_WIDTH, {"ibias": HEAD_Y})

@@ -139,14 +139,14 @@ def fingers(sheet, x, y, width, length, count, sd=290, metal=True):
     return strips, gates
 
 
-def unit_row(sheet, count, pitch, width, length):
-    """Single-finger devices on diffusions of their own, from x = 0 at the given pitch.
+def unit_row(sheet, count, pitch, width, length, left=0):
+    """Single-finger devices on diffusions of their own, from x = left at the given pitch.
 
     Returns the source, gate and drain centres of each unit, left to right.
     """
     units = []
     for k in range(count):
-        (source, drain), (centre,) = fingers(sheet, k * pitch, 0, width, length, 1)
+        (source, drain), (centre,) = fingers(sheet, left + k * pitch, 0, width, length, 1)
         units.append((source, centre, drain))
     return units
 
